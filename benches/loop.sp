@@ -1,0 +1,47 @@
+* loop: bias-loop gain, broken at the error amplifier's sense input by double injection
+
+.include cells/nerveless_lna.sp
+
+* the blocks of nerveless_lna, with the probe between OUTR and SENSE
+xmatch rfin m 0 lna_match
+xcoupling m g ref 0 lna_coupling
+xarray g ref rfout outr nw vdd 0 lna_array
+xerramp ref sense nw ibias vdd 0 lna_erramp
+xdivider vdd ref 0 lna_divider
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+
+* quiet 50 ohm port
+vemf emf 0 0
+rport emf rfin 50
+
+* mixer input load
+xcl rfout 0 cap_cmim w=8.1u l=8.1u
+xcs rfout nm cap_cmim w=36.5u l=36.5u
+xrl nm 0 0 rppd w=1u l=7.5u
+
+* injection: series voltage (+ on the load side) and shunt current, 0 V and 0 A at dc
+vinj sense outr dc 0 ac 1
+iinj 0 sense dc 0 ac 0
+
+.control
+op
+ac dec 20 10 1e9
+let tv = -v(outr)/v(sense)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 1e9
+let idrv = i(vinj)
+let ti = idrv/(1 - idrv)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac loop_dc_db find tdb at=10
+meas ac fc_hz when tdb=0 fall=1
+meas ac phase_deg find tph at=fc_hz
+let pm_deg = 180 + phase_deg
+let fc_khz = fc_hz/1e3
+print pm_deg fc_khz loop_dc_db
+.endc
+.end

@@ -1,0 +1,44 @@
+* lna_erramp: 5T OTA and Miller-compensated common-source stage driving the shared n-well
+
+.subckt lna_erramp REF SENSE CTRL IBIAS VDD VSS
+
+* bias diode for the 1 uA bench current
+xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+
+* tail, 1:1 from IBIAS
+xmt tail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+
+* input pair, W/L = 10 puts 0.5 uA deep in weak inversion, so VGS stays near 0.4 V
+* and the tail keeps 0.15 V at ss_cold; 10 um2 each holds the offset near 2 mV
+* SENSE is on the output side of the mirror, the inverting input
+xm1 d1 REF tail VSS sg13_lv_nmos w=10u l=1u ng=5
+xm2 x SENSE tail VSS sg13_lv_nmos w=10u l=1u ng=5
+
+* mirror load, long for gain and offset
+xm3 d1 d1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+xm4 x d1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+
+* second stage, 20 x the mirror's W/L for 10 uA at the same VSG (no systematic offset)
+xm6 CTRL x VDD VDD sg13_lv_pmos w=20u l=2u ng=10
+
+* current-sink load, 10 uA: bounds the n-well junction current, also during power-up;
+* the deep end of the well range is where the junction takes 2.5 uA of it
+xm7 CTRL IBIAS VSS VSS sg13_lv_nmos w=20u l=2u ng=10
+
+* miller compensation, 2 pF with a 12 kohm rppd nulling resistor: at least 2/gm6 at the
+* lowest second-stage current (7.5 uA at the deep end), and small enough that its zero
+* (6.6 MHz) sits above the 3 MHz crossover instead of flattening the loop gain below it
+xcm x nz cap_cmim w=36.5u l=36.5u
+xrz nz CTRL VSS rppd w=0.5u l=22.8u
+
+* well decoupling to VDD, keeps the RF drain-to-well swing off the body
+xcw CTRL VDD cap_cmim w=26u l=26u
+
+* wire loads
+xw1 tail VSS cparasitic c=2f
+xw2 d1 VSS cparasitic c=2f
+xw3 x VSS cparasitic c=3f
+xw4 nz VSS cparasitic c=3f
+xw5 CTRL VSS cparasitic c=10f
+xw6 IBIAS VSS cparasitic c=2f
+.ends lna_erramp

@@ -1,0 +1,23 @@
+# Well range at the skewed corners
+
+## Failure
+
+With both inverter devices at L = 0.13 um, the bias loop could not hold the replica output at VDD/2 at sf_cold or fs_hot. The required n-well forward bias was found with an ideal loop around one inverter at each locked corner, the PMOS width set for 0.15 V of forward bias at tt:
+
+| Corner | Forward bias needed |
+|---|---|
+| tt | 0.15 V |
+| sf_cold | -0.39 V (the well would have to sit above VDD) |
+| fs_hot | 0.58 V |
+| ss_cold | 0.13 V |
+| ff_hot | 0.22 V |
+
+The span of 0.97 V is more than the well can give. The well cannot rise above VDD, and at 85 C the junction current of the array reaches a quarter of the sink current near 0.55 V of forward bias.
+
+## Cause
+
+The body effect is weak (gmb/gm of 0.15 to 0.19), so a few hundred mV of well bias moves the trip point by only tens of mV. The short NMOS sits in its reverse short-channel region and the two devices drift apart with temperature and supply, so the skewed corners need a larger correction than the well can make. A long NMOS with a short PMOS (0.75 um and 0.13 um) helped the mismatch but failed ff_hot, where the PMOS was too strong even with the well at VDD.
+
+## Fix
+
+Both devices are at L = 0.3 um. The same sweep then needs 0.03 V at sf_cold, 0.49 V at fs_hot, 0.27 V at ss_cold and ff_hot, and 0.32 V at tt. The PMOS width (2.12 um a unit against 0.72 um of NMOS) places sf_cold just inside the top of the range. The cost is a higher inverter gain A0 (28 against 17), which multiplies the replica-to-main mismatch (see the DC sigma note).
