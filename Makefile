@@ -7,7 +7,7 @@ CONFIG := signoff/nerveless_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := tran rf noise power dcout loop startup
 
-.PHONY: sim budget test pytest signoff venv clean
+.PHONY: sim budget plots test pytest signoff venv clean
 
 sim: $(VENV)/ok
 	@for bench in $(TT_BENCHES); do \
@@ -17,6 +17,10 @@ sim: $(VENV)/ok
 budget: $(VENV)/ok
 	signoff sim $(CONFIG) array --corner tt
 	@grep -E '^(share_|sigma_|sys_|systematic_|n_rep|a0 )' build/signoff/nerveless_lna.sim.array/spec/array/tt/post.log
+
+# curves from the rf runs that `make test` leaves in build/
+plots: $(VENV)/ok
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py
 
 test: pytest signoff
 

@@ -34,11 +34,11 @@ xrz nz CTRL VSS rppd w=0.5u l=22.8u
 * well decoupling to VDD, keeps the RF drain-to-well swing off the body
 xcw CTRL VDD cap_cmim w=26u l=26u
 
-* wire loads
+* wire loads; nz carries the bottom plate of the miller cap, CTRL the top plate of the well cap
 xw1 tail VSS cparasitic c=2f
 xw2 d1 VSS cparasitic c=2f
-xw3 x VSS cparasitic c=3f
-xw4 nz VSS cparasitic c=3f
-xw5 CTRL VSS cparasitic c=10f
+xw3 x VSS cparasitic c=4f
+xw4 nz VSS cparasitic c=14f
+xw5 CTRL VSS cparasitic c=12f
 xw6 IBIAS VSS cparasitic c=2f
 .ends lna_erramp

@@ -1,0 +1,30 @@
+# Output DC sigma
+
+## Failure
+
+The fixed-seed mismatch run of the dcout bench (30 samples, tt, schematic) gives an output DC sigma of 66.8 mV against the 40 mV limit. The error budget (`make budget`, from the array bench at tt) predicts 71.3 mV and splits it as follows:
+
+| Share | Sigma |
+|---|---|
+| replica group, A0 x its input offset | 53.9 mV |
+| main group, A0 x its input offset | 46.7 mV |
+| replica to main, both groups | 71.3 mV |
+| of which threshold voltage | 69.5 mV |
+| of which current factor | 13.4 mV |
+| of which W and L deviations | 6.9 mV and 4.8 mV |
+| error amplifier offset | 1.9 mV |
+| divider ratio (estimate) | 0.3 mV |
+
+## Cause
+
+The gates sit at VDD/2, so the current density of each device is fixed by the kit and the chosen L. The threshold term at the output is then A0·A_VT/sqrt(WL), which falls only as one over the square root of the current. With A0 = 28, the main stage alone (200 uA) contributes 47 mV, so no replica size can bring the total under 40 mV. The budget finds no replica count within the 500 uW limit; the best is 66 mV with eight replica units.
+
+## Attempts
+
+| Attempt | Sizing | Sigma | Why it was left |
+|---|---|---|---|
+| 1 | L = 0.13 um for both devices, 8 main and 6 replica units, ideal loop | 45 mV | over the limit, and the well range needed 0.97 V over the corners |
+| 2 | NMOS at 0.75 um, PMOS at 0.13 um, 16 and 14 units, ideal loop | 35 mV with the well 0.11 V below VDD, 45 mV at 0.21 V | ff_hot and sf_cold needed the well above VDD |
+| 3 | L = 0.3 um for both devices, 8 and 6 units, whole circuit | 66.8 mV | every other row is met at every corner |
+
+The row stays on the pending list with 66.8 mV, the figure of the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
