@@ -2,7 +2,7 @@
 
 .subckt lna_divider VDD REF VSS
 
-* 2 x 120 kohm, 5 uA at 1.2 V; long bodies keep the ratio sigma near 0.1 %
+* 2 x 120 kohm, 5 uA at 1.2 V; long bodies keep the ratio sigma under 0.1 %
 xrt VDD REF VSS rppd w=1u l=460u
 xrb REF VSS VSS rppd w=1u l=460u
 

@@ -8,8 +8,8 @@ xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 * tail, 1:1 from IBIAS
 xmt tail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
-* input pair, W/L = 10 puts 0.5 uA deep in weak inversion, so VGS stays near 0.4 V
-* and the tail keeps 0.15 V at ss_cold; 10 um2 each holds the offset near 2 mV
+* input pair, W/L = 10 puts 0.5 uA deep in weak inversion, so VGS stays near 0.3 V
+* and the tail keeps 0.28 V at ss_cold; 10 um2 each holds the offset near 2 mV
 * SENSE is on the output side of the mirror, the inverting input
 xm1 d1 REF tail VSS sg13_lv_nmos w=10u l=1u ng=5
 xm2 x SENSE tail VSS sg13_lv_nmos w=10u l=1u ng=5
@@ -27,7 +27,7 @@ xm7 CTRL IBIAS VSS VSS sg13_lv_nmos w=20u l=2u ng=10
 
 * miller compensation, 2 pF with a 12 kohm rppd nulling resistor: at least 2/gm6 at the
 * lowest second-stage current (7.5 uA at the deep end), and small enough that its zero
-* (6.6 MHz) sits above the 3 MHz crossover instead of flattening the loop gain below it
+* sits above the 3 MHz crossover instead of flattening the loop gain below it
 xcm x nz cap_cmim w=36.5u l=36.5u
 xrz nz CTRL VSS rppd w=0.5u l=22.8u
 

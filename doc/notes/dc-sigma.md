@@ -27,4 +27,6 @@ The gates sit at VDD/2, so the current density of each device is fixed by the ki
 | 2 | NMOS at 0.75 um, PMOS at 0.13 um, 16 and 14 units, ideal loop | 35 mV with the well 0.11 V below VDD, 45 mV at 0.21 V | ff_hot and sf_cold needed the well above VDD |
 | 3 | L = 0.3 um for both devices, 8 and 6 units, whole circuit | 66.8 mV | every other row is met at every corner |
 
+The replica stays at six units (150 uA). Eight units, the best within the power limit, gain 5 mV and leave no power margin (about 499 uW by the power sum of the budget).
+
 The row stays on the pending list with 66.8 mV, the figure of the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.

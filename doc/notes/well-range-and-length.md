@@ -20,4 +20,12 @@ The body effect is weak (gmb/gm of 0.15 to 0.19), so a few hundred mV of well bi
 
 ## Fix
 
-Both devices are at L = 0.3 um. The same sweep then needs 0.03 V at sf_cold, 0.49 V at fs_hot, 0.27 V at ss_cold and ff_hot, and 0.32 V at tt. The PMOS width (2.12 um a unit against 0.72 um of NMOS) places sf_cold just inside the top of the range. The cost is a higher inverter gain A0 (28 against 17), which multiplies the replica-to-main mismatch (see the DC sigma note).
+Both devices are at L = 0.3 um. The same sweep then needs 0.03 V at sf_cold, 0.49 V at fs_hot, 0.27 V at ss_cold and ff_hot, and 0.32 V at tt, with 2.12 um of PMOS a unit against 0.72 um of NMOS. The cost is a higher inverter gain A0 (28 against 17), which multiplies the replica-to-main mismatch (see the DC sigma note).
+
+## Second failure
+
+With that PMOS width the first full sign-off run missed dc_error at sf_cold (36.7 mV), and the loop bench found no crossover there. The sweep had placed the well only 30 mV below VDD there, so the second-stage PMOS had almost no drain voltage left and the loop gain collapsed.
+
+## Second fix
+
+The PMOS is 1.84 um a unit, which moves every corner about 0.08 V deeper, and the sink of the second stage is 10 uA, so the deep end (a quarter of the sink current in the junctions) also moves deeper. The dcout bench now finds the well 0.10 V below VDD at sf_cold, 0.40 V at tt and 0.58 V at fs_hot, with dc_error of 2.3 mV at sf_cold and at most 1.2 mV elsewhere.
