@@ -9,10 +9,13 @@ TT_BENCHES := tran rf noise power dcout loop startup
 
 .PHONY: sim budget plots test pytest signoff venv clean
 
+# every bench runs, and the target fails afterwards if any row was missed
 sim: $(VENV)/ok
-	@for bench in $(TT_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@status=0; \
+	for bench in $(TT_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
+	done; \
+	exit $$status
 
 budget: $(VENV)/ok
 	signoff sim $(CONFIG) array --corner tt

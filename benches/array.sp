@@ -12,6 +12,11 @@ vinj sense outr dc 0 ac 0
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
 
+* mixer input load
+xcl out 0 cap_cmim w=8.1u l=8.1u
+xcs out nm cap_cmim w=36.5u l=36.5u
+xrl nm 0 0 rppd w=1u l=7.5u
+
 * length sensitivity: lone unit devices at the same bias, 2 nm apart
 vtn1 tn1 0 {vdd/2}
 vtn2 tn2 0 {vdd/2}
@@ -68,5 +73,14 @@ let loop_gain = abs(v(outr)/v(sense))
 let plant = abs(v(outr)/v(nw))
 let sys_loop = plant*(op1.vdd - op1.nwell)
 print loop_gain sys_loop
+
+* gate side of the main stage at 2.44 GHz, miller part included
+alter @vinj[acmag] = 0
+alter @vg[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let ygate = -i(vg)
+let c_gate_ff = imag(ygate)/(2*pi*2.44e9)*1e15
+let r_gate_kohm = 1e-3/real(ygate)
+print c_gate_ff r_gate_kohm
 .endc
 .end

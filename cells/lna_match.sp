@@ -6,9 +6,9 @@
 xc1 RFIN M cap_cmim w=13.0u l=13.0u
 
 * shunt inductor, lumped (the kit has no inductor model)
-* 12.2 nH with its series loss for Q = 10 at 2.44 GHz, 2*pi*2.44G*12.2n/10 = 18.70 ohm
-lm M nl 12.2n
-rm nl VSS 18.70
+* 11.4 nH with its series loss for Q = 10 at 2.44 GHz, 2*pi*2.44G*11.4n/10 = 17.48 ohm
+lm M nl 11.4n
+rm nl VSS 17.48
 
 * plate and pad-route wire loads
 xw1 RFIN VSS cparasitic c=12f

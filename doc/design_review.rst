@@ -15,12 +15,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 1
      - tt, 30 samples: with 290 uA of main current and a four-unit replica, the output DC sigma was estimated at 45 mV, and a longer L was wrongly taken to shrink the 2 nm length term.
      - serious
-     - Power split at 200 uA main and 150 uA replica, main and replica built from 8 and 6 separate unit instances, error budget written in ``lna/budget.py``. The row is still missed (66.8 mV): the budget shows that the main stage alone gives 47 mV at the fixed current density of VGS = VDD/2, so no replica ratio within 500 uW meets it. The row is on ``signoff/pending`` and ``doc/notes/dc-sigma.md`` records three attempts.
+     - Power split at 200 uA main and 150 uA replica, main and replica built from 8 and 6 separate unit instances, error budget written in ``lna/budget.py``. The row is still missed (58.4 mV): the budget shows that the main stage alone gives 47 mV at the fixed current density of VGS = VDD/2, so no replica ratio within 500 uW meets it. The row is on ``signoff/pending`` and ``doc/notes/dc-sigma.md`` records three attempts.
      - Row ``dc_sigma``; ``make budget`` (array bench at tt through ``python3 -m lna.budget``), printing every share.
    * - 2
      - ff_hot with cap_cmim at 0.9 of its value, 2.400 GHz, 40 fF gate side and no real part: S11 of -5.5 dB.
      - serious
-     - Match centred between the cap extremes (12.2 nH, 256 fF series cap, 2 pF coupling), tuned on the rf bench at tt, ss_cold and ff_hot. S11 is -9.0 dB at ss_cold and -8.6 dB at ff_hot.
+     - Gate side of 104 fF: 67 fF of main stage with its Miller part (array bench, c_gate_ff), a 31 fF NMOS shunt, which does not follow the cap corner, and 6 fF of wire. Match centred between the cap extremes (11.4 nH, 256 fF series cap, 2 pF coupling) on the rf bench at tt, ss_cold and ff_hot. The loaded Q is 3.7 at tt and 3.8 at ss_cold (rf bench, match_q). S11 is -8.8 dB at ss_cold and -9.4 dB at ff_hot.
      - Row ``s11`` at ss_cold and ff_hot (cap wcs and bcs).
    * - 3
      - Every corner, high A0 and deep forward bias: a plain Miller capacitor leaves the right-half-plane zero about twice the crossover, 45 to 52 degrees of margin.
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 4
      - ss_cold with Rg = 1 Mohm and 2 pF: a 2.9 us gate time constant, about 24 us to settle within 5 mV against the 20 us limit.
      - serious
-     - Rg = 270 kohm of rhigh, so Rg·(Cc + C_G) is about 0.56 us at tt. The startup bench prints V(G) - V(REF). Settling is 9.9 us at ss_cold.
+     - Rg = 270 kohm of rhigh, so Rg·(Cc + C_G) is about 0.57 us at tt. The startup bench prints V(G) - V(REF). Settling is 10.0 us at ss_cold.
      - Row ``startup`` at every corner, ss_cold the slowest.
    * - 5
      - fs_hot, 85 C: with the deep end of the well range where the junction current equals the sink current, the second stage has no gain left.

@@ -15,7 +15,8 @@ and output as well as a reversed current.
 Bench   File                 Vectors                                 Figures
 ======  ===================  ======================================  ==============
 rf      rf.raw (AC)          frequency, v(rfin), v(rfout), v(emf),   gain_db,
-                             i(vemf)                                 s11_max_db
+                             i(vemf)                                 s11_max_db,
+                                                                     match_q
 noise   noise.raw (noise)    frequency, onoise_spectrum              nf_db
         noise.raw (AC)       frequency, v(rfout), v(emf)
 tran    tran.raw (tran)      time, v(rfout), v(emf)                  gain_db
@@ -59,6 +60,7 @@ def bench_rf(folder: Path) -> dict:
     return {
         "gain_db": rf.gain_db(f, vectors["v(rfout)"], v_emf, F0),
         "s11_max_db": rf.s11_max_db(f, v_port / i_port, *BAND, z0=R_SOURCE),
+        "match_q": rf.loaded_q(f, v_port / i_port, F0, z0=R_SOURCE),
     }
 
 

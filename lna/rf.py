@@ -101,6 +101,22 @@ def s11_max_db(f, z_in, f_lo=2.400e9, f_hi=2.4835e9, z0=50.0) -> float:
     return float(max(edges + list(inside)))
 
 
+def loaded_q(f, z_in, f0, z0=50.0) -> float:
+    """Loaded Q of the input at f0, taken as a series resonance driven from z0:
+    w0·|dX/dw| / (2·(R + z0)), with R and X the input impedance at f0."""
+    f = axis(f)
+    z_in = np.asarray(z_in, dtype=complex)
+    if z_in.shape != f.shape or f.size < 3:
+        raise ValueError("impedance and frequency differ in length, or too few points")
+    _finite(z_in, "input impedance")
+    slope = np.gradient(z_in.imag, 2 * np.pi * f)
+    resistance = value_at(f, z_in.real, f0, "input resistance")
+    dx_dw = value_at(f, slope, f0, "reactance slope")
+    if resistance + z0 <= 0:
+        raise ValueError("input resistance is not passive")
+    return float(2 * np.pi * f0 * abs(dx_dw) / (2 * (resistance + z0)))
+
+
 def nf_db(onoise_psd_v2_per_hz, h_emf_to_out, r_source=50.0, t0=290.0):
     """Noise figure from the output noise PSD of every source but the port resistor."""
     psd = np.asarray(onoise_psd_v2_per_hz, dtype=float)

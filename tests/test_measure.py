@@ -292,3 +292,15 @@ def test_post_needs_signoff_dir(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["rf"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_loaded_q_of_series_rlc():
+    # 50 ohm + 6 nH + C resonant at 2.44 GHz, driven from 50 ohm: Q = w0 L / 100 = 0.920
+    f0 = 2.44e9
+    inductance = 6e-9
+    capacitance = 1 / ((2 * np.pi * f0) ** 2 * inductance)
+    f = np.linspace(2.3e9, 2.6e9, 301)
+    w = 2 * np.pi * f
+    z = 50 + 1j * w * inductance + 1 / (1j * w * capacitance)
+    assert rf.loaded_q(f, z, f0) == pytest.approx(2 * np.pi * f0 * inductance / 100, rel=2e-3)
+    assert rf.loaded_q(f, z, f0) == pytest.approx(0.9199, abs=2e-3)

@@ -29,8 +29,8 @@ VSS --Rbot--+                                  |  ^ IBIAS, 1 uA
 
 | Cell | Contents |
 |---|---|
-| lna_match | 256 fF series cap_cmim, 12.2 nH shunt inductor as a lumped L with 18.7 ohm of loss (Q = 10 at 2.44 GHz); kept outside the drawn core |
-| lna_coupling | 2 pF cap_cmim from M to the gates, 270 kohm rhigh from the gates to REF |
+| lna_match | 256 fF series cap_cmim, 11.4 nH shunt inductor as a lumped L with 17.5 ohm of loss (Q = 10 at 2.44 GHz); kept outside the drawn core |
+| lna_coupling | 2 pF cap_cmim from M to the gates, 31 fF NMOS gate shunt, 270 kohm rhigh from the gates to REF |
 | lna_array | 8 main and 6 replica instances of one unit finger pair (NMOS 0.72/0.3 um, PMOS 1.84/0.3 um), interleaved, with end dummies, PMOS bulks on NW |
 | lna_erramp | 5T OTA (NMOS pair, PMOS mirror, 1 uA tail from IBIAS), PMOS common-source stage into a 10 uA sink, 2 pF Miller cap with a 12 kohm rppd nulling resistor, 1 pF well decoupling to VDD |
 | lna_divider | two 120 kohm rppd resistors and a 2 pF decoupling cap_cmim |
@@ -44,17 +44,17 @@ Every figure below is from the schematic (kit devices with their computed juncti
 
 | Figure | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
-| transient gain of a -40 dBm tone after power-up (tran) | at least 8 dB | 16.1 dB | ss_cold | 12.0 dB |
-| gain at 2.44 GHz from EMF/2 (rf) | at least 8 dB | 16.1 dB | ss_cold | 12.0 dB |
-| noise figure at 2.44 GHz (noise) | at most 7 dB | 4.87 dB | ff_hot | 5.66 dB |
-| worst S11, 2.400 to 2.4835 GHz (rf) | at most -6 dB | -18.2 dB | ff_hot | -8.6 dB |
+| transient gain of a -40 dBm tone after power-up (tran) | at least 8 dB | 15.8 dB | ss_cold | 11.7 dB |
+| gain at 2.44 GHz from EMF/2 (rf) | at least 8 dB | 15.8 dB | ss_cold | 11.7 dB |
+| noise figure at 2.44 GHz (noise) | at most 7 dB | 5.10 dB | ff_hot | 5.83 dB |
+| worst S11, 2.400 to 2.4835 GHz (rf) | at most -6 dB | -15.6 dB | ss_cold | -8.8 dB |
 | supply power at 1.2 V, 27 C (power) | at most 500 uW | 439 uW | tt only | |
-| abs(Vout - VDD/2), no mismatch (dcout) | at most 15 mV | 1.0 mV | sf_cold | 2.3 mV |
-| output DC sigma, 30 seeds (dcout) | at most 40 mV | 66.8 mV, missed | tt only | |
+| abs(Vout - VDD/2), no mismatch (dcout) | at most 15 mV | 1.2 mV | sf_cold | 2.4 mV |
+| output DC sigma, 30 seeds (dcout) | at most 40 mV | 58.4 mV, missed | tt only | |
 | bias-loop phase margin (loop) | at least 55 deg | 84 deg | ff_hot | 78 deg |
-| settling within 5 mV after a 1 us ramp (startup) | at most 20 us | 7.1 us | ss_cold | 9.9 us |
+| settling within 5 mV after a 1 us ramp (startup) | at most 20 us | 7.2 us | ss_cold | 10.0 us |
 
-The stretch figures at tt are met on the schematic: a noise figure of 4.87 dB (at most 5 dB) and an S11 of -18.2 dB (at most -10 dB). The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md`). The model, its agreement row and the layout are not built yet. `signoff/pending` lists each of them with its reason.
+Of the stretch figures at tt, the S11 of -15.6 dB (at most -10 dB) is met and the noise figure of 5.10 dB (at most 5 dB) is missed, both on the schematic. The stretch rows gate nothing. The loaded Q of the match is 3.7 at tt and 3.8 at ss_cold (rf bench, match_q), and the gate side holds 104 fF: 67 fF of main stage with its Miller part (array bench at tt), the 31 fF NMOS shunt and 6 fF of wire. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md`). The model, its agreement row and the layout are not built yet. `signoff/pending` lists each of them with its reason.
 
 The power bench splits the 366 uA supply current at tt into 198 uA of main stage, 148 uA of replica, 13.8 uA of error amplifier, 1 uA of IBIAS, 5.1 uA of divider and 0.06 nA of n-well junction current. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone 270 kohm rhigh reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The fixed-seed mismatch run of the dcout bench (30 samples, tt, schematic) gives an output DC sigma of 66.8 mV against the 40 mV limit. The error budget (`make budget`, from the array bench at tt) predicts 71.3 mV and splits it as follows:
+The fixed-seed mismatch run of the dcout bench (30 samples, tt, schematic) gives an output DC sigma of 58.4 mV against the 40 mV limit. A 30-sample sigma is itself uncertain by about 13 %: the same sizing gave 66.8 mV before the gate shunt was added to lna_coupling, which adds random draws to the netlist and so changes the samples. The error budget (`make budget`, from the array bench at tt) predicts 71.3 mV and splits it as follows:
 
 | Share | Sigma |
 |---|---|
@@ -25,8 +25,8 @@ The gates sit at VDD/2, so the current density of each device is fixed by the ki
 |---|---|---|---|
 | 1 | L = 0.13 um for both devices, 8 main and 6 replica units, ideal loop | 45 mV | over the limit, and the well range needed 0.97 V over the corners |
 | 2 | NMOS at 0.75 um, PMOS at 0.13 um, 16 and 14 units, ideal loop | 35 mV with the well 0.11 V below VDD, 45 mV at 0.21 V | ff_hot and sf_cold needed the well above VDD |
-| 3 | L = 0.3 um for both devices, 8 and 6 units, whole circuit | 66.8 mV | every other row is met at every corner |
+| 3 | L = 0.3 um for both devices, 8 and 6 units, whole circuit | 66.8 mV, then 58.4 mV with the gate shunt | every other row is met at every corner |
 
 The replica stays at six units (150 uA). Eight units, the best within the power limit, gain 5 mV and leave no power margin (about 499 uW by the power sum of the budget).
 
-The row stays on the pending list with 66.8 mV, the figure of the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
+The row stays on the pending list with 58.4 mV, the figure of the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
