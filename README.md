@@ -69,7 +69,7 @@ make sim     # the whole LNA at the typical corner, every bench, printing its fi
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`). `make plots` redraws the curves above.
+`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma. `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`). `make plots` redraws the curves above.
 
 ## Sign-off
 
