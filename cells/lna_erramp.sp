@@ -31,7 +31,8 @@ xm7 CTRL IBIAS VSS VSS sg13_lv_nmos w=20u l=2u ng=10
 xcm x nz cap_cmim w=36.5u l=36.5u
 xrz nz CTRL VSS rppd w=0.5u l=22.8u
 
-* well decoupling to VDD, keeps the RF drain-to-well swing off the body
+* well decoupling to VDD, 1 pF against 5 fF of main drain-to-well capacitance (ac run at tt), keeps the
+* RF swing off the body; it is most of the well pole, which sits above the 3 MHz crossover
 xcw CTRL VDD cap_cmim w=26u l=26u
 
 * wire loads; nz carries the bottom plate of the miller cap, CTRL the top plate of the well cap

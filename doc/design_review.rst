@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Every corner, high A0 and deep forward bias: a plain Miller capacitor leaves the right-half-plane zero about twice the crossover, 45 to 52 degrees of margin.
      - serious
      - 12 kohm rppd nulling resistor (at least 2/gm6 at the lowest second-stage current) with 2 pF of Miller capacitance and a 10 uA second stage. Margin 78 to 89 degrees over the corners. A larger nulling resistor put its zero below the crossover and flattened the loop gain (``doc/notes/loop-phase-margin.md``).
-     - Row ``loop_phase_margin`` at every corner. The loop run at fs_hot with the well at the deep end of its range is not built yet and is listed on ``signoff/pending`` (``well_range_fs_hot``).
+     - Row ``loop_phase_margin`` at every corner; the probe's double-injection formula is checked against a loop of known gain in ``tests/test_loop_probe.py``. The loop run at fs_hot with the well at the deep end of its range is not built yet and is listed on ``signoff/pending`` (``well_range_fs_hot``).
    * - 4
      - ss_cold with Rg = 1 Mohm and 2 pF: a 2.9 us gate time constant, about 24 us to settle within 5 mV against the 20 us limit.
      - serious

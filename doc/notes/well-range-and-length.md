@@ -28,4 +28,4 @@ With that PMOS width the first full sign-off run missed dc_error at sf_cold (36.
 
 ## Second fix
 
-The PMOS is 1.84 um a unit, which moves every corner about 0.08 V deeper, and the sink of the second stage is 10 uA, so the deep end (a quarter of the sink current in the junctions) also moves deeper. The dcout bench now finds the well 0.10 V below VDD at sf_cold, 0.40 V at tt and 0.58 V at fs_hot, with dc_error of 2.3 mV at sf_cold and at most 1.2 mV elsewhere.
+The PMOS is 1.84 um a unit, which moves every corner about 0.08 V deeper, and the sink of the second stage is 10 uA, so the deep end (a quarter of the sink current in the junctions) also moves deeper. The dcout bench now finds the well 0.10 V below VDD at sf_cold, 0.40 V at tt and 0.58 V at fs_hot, with dc_error of 2.3 mV at sf_cold and at most 1.2 mV elsewhere. The later gate shunt (see the gate-side note) raised these to 2.4 mV at sf_cold and 2.0 mV at ff_hot.
