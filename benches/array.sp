@@ -2,9 +2,8 @@
 
 .include cells/nerveless_lna.sp
 
-* array with its own loop and divider; the main gate is driven from REF for A0
-xarray g ref out outr nw vdd 0 lna_array
-xerramp ref sense nw ibias vdd 0 lna_erramp
+* core with its own loop and divider; the main gate is driven from REF for A0
+xcore g ref out outr sense nw nw ibias vdd 0 lna_core
 xdivider vdd ref 0 lna_divider
 vg g ref dc 0 ac 1
 vinj sense outr dc 0 ac 0
@@ -17,24 +16,34 @@ xcl out 0 cap_cmim w=8.1u l=8.1u
 xcs out nm cap_cmim w=36.5u l=36.5u
 xrl nm 0 0 rppd w=1u l=7.5u
 
-* length sensitivity: lone unit devices at the same bias, 2 nm apart
+* lone copies of the unit devices at the core's bias point (gates at REF, well at NW),
+* on their own supply so that the core's supply current stays readable; pairs 2 nm apart
+* give the length sensitivity
+vlone vlone 0 {vdd}
 vtn1 tn1 0 {vdd/2}
 vtn2 tn2 0 {vdd/2}
 vtp1 tp1 0 {vdd/2}
 vtp2 tp2 0 {vdd/2}
 xtn1 tn1 ref 0 0 sg13_lv_nmos w=0.72u l=0.300u ng=1
 xtn2 tn2 ref 0 0 sg13_lv_nmos w=0.72u l=0.302u ng=1
-xtp1 tp1 ref vdd nw sg13_lv_pmos w=1.84u l=0.300u ng=2
-xtp2 tp2 ref vdd nw sg13_lv_pmos w=1.84u l=0.302u ng=2
+xtp1 tp1 ref vlone nw sg13_lv_pmos w=1.84u l=0.300u ng=2
+xtp2 tp2 ref vlone nw sg13_lv_pmos w=1.84u l=0.302u ng=2
+
+* lone copies of the error amplifier's pair and mirror devices at half the 1 uA tail
+iea1 eas 0 0.5u
+vea1 ead 0 {vdd/2}
+xea1 ead ref eas 0 sg13_lv_nmos w=10u l=1u ng=5
+iea3 ead3 0 0.5u
+xea3 ead3 ead3 vlone vlone sg13_lv_pmos w=1u l=2u ng=1
 
 .control
 op
 let vdd = v(vdd)
-let id_unit = @n.xarray.xm1.xn.nsg13_lv_nmos[ids]
-let gm_n = @n.xarray.xm1.xn.nsg13_lv_nmos[gm]
-let gm_p = @n.xarray.xm1.xp.nsg13_lv_pmos[gm]
-let gds_n = @n.xarray.xm1.xn.nsg13_lv_nmos[gds]
-let gds_p = @n.xarray.xm1.xp.nsg13_lv_pmos[gds]
+let id_unit = @n.xtn1.nsg13_lv_nmos[ids]
+let gm_n = @n.xtn1.nsg13_lv_nmos[gm]
+let gm_p = @n.xtp1.nsg13_lv_pmos[gm]
+let gds_n = @n.xtn1.nsg13_lv_nmos[gds]
+let gds_p = @n.xtp1.nsg13_lv_pmos[gds]
 let w_n = 0.72e-6
 let l_n = 0.3e-6
 let w_p = 1.84e-6
@@ -47,15 +56,15 @@ let ea_w1 = 10e-6
 let ea_l1 = 1e-6
 let ea_w3 = 1e-6
 let ea_l3 = 2e-6
-let ea_gm1 = @n.xerramp.xm1.nsg13_lv_nmos[gm]
-let ea_gm3 = @n.xerramp.xm3.nsg13_lv_pmos[gm]
+let ea_gm1 = @n.xea1.nsg13_lv_nmos[gm]
+let ea_gm3 = @n.xea3.nsg13_lv_pmos[gm]
 * estimate: sigma(R)/R of a 1 um x 460 um rppd body from the card's 1.5 % um scaling
 let div_sigma_r = 0.015/sqrt(460)
 let sys_ea = v(outr) - v(ref)
 let sys_rep = v(out) - v(outr)
 let sys_div = v(ref) - vdd/2
-let ea_a = @n.xerramp.xm3.nsg13_lv_pmos[ids] + @n.xerramp.xm4.nsg13_lv_pmos[ids] + @n.xerramp.xm6.nsg13_lv_pmos[ids]
-let other_power = (ea_a + @n.xerramp.xmb.nsg13_lv_nmos[ids] + abs(@n.xdivider.xrt.nr1[ibody]))*vdd
+* supply power less the main and replica units, taken as 14 lone units
+let other_power = (-i(vdd) - (n_main + n_rep)*id_unit)*vdd
 let nwell = v(nw)
 print vdd id_unit gm_n gm_p gds_n gds_p w_n l_n w_p l_p sl_n sl_p n_main n_rep
 print ea_w1 ea_l1 ea_w3 ea_l3 ea_gm1 ea_gm3 div_sigma_r sys_ea sys_rep sys_div other_power
@@ -74,7 +83,7 @@ let plant = abs(v(outr)/v(nw))
 let sys_loop = plant*(op1.vdd - op1.nwell)
 print loop_gain sys_loop
 
-* gate side of the main stage at 2.44 GHz, miller part included
+* gate side of the core at 2.44 GHz: main stage with its miller part, and the shunt
 alter @vinj[acmag] = 0
 alter @vg[acmag] = 1
 ac lin 1 2.44e9 2.44e9

@@ -5,8 +5,8 @@
 * the blocks of nerveless_lna, with the probe between OUTR and SENSE
 xmatch rfin m 0 lna_match
 xcoupling m g ref 0 lna_coupling
-xarray g ref rfout outr nw vdd 0 lna_array
-xerramp ref sense nw ibias vdd 0 lna_erramp
+xcore g ref rfout outr sense nw nw ibias vdd 0 lna_core
+xwires g ref rfout nw 0 lna_wires
 xdivider vdd ref 0 lna_divider
 
 vdd vdd 0 {vdd}

@@ -1,8 +1,15 @@
-* power: supply power from a settled transient, with each branch
+* power: supply power from a settled transient, split at the top-level nets
 
 .include cells/nerveless_lna.sp
 
-xdut rfin rfout vdd 0 ibias nerveless_lna
+* nerveless_lna built from its blocks, with ammeters at the divider and the CTRL to NW join
+xmatch rfin m 0 lna_match
+xcoupling m g ref 0 lna_coupling
+xcore g ref rfout outr outr ctrl nw ibias vdd 0 lna_core
+xwires g ref rfout nw 0 lna_wires
+xdivider vdiv ref 0 lna_divider
+vdivider vdd vdiv 0
+vwell ctrl nw 0
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias pwl(0 0 1u 1u)
@@ -17,39 +24,24 @@ xcs rfout nm cap_cmim w=36.5u l=36.5u
 xrl nm 0 0 rppd w=1u l=7.5u
 
 .control
-save i(vdd) vdd @n.xdut.xerramp.xmb.nsg13_lv_nmos[ids]
-save @n.xdut.xarray.xm1.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm2.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm3.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm4.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm5.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm6.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm7.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xm8.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xr1.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xr2.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xr3.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xr4.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xr5.xn.nsg13_lv_nmos[ids] @n.xdut.xarray.xr6.xn.nsg13_lv_nmos[ids]
-save @n.xdut.xerramp.xm3.nsg13_lv_pmos[ids] @n.xdut.xerramp.xm4.nsg13_lv_pmos[ids]
-save @n.xdut.xerramp.xm6.nsg13_lv_pmos[ids] @n.xdut.xerramp.xm7.nsg13_lv_nmos[ids]
-save @n.xdut.xdivider.xrt.nr1[ibody]
+save vdd i(vdd) i(vdivider) i(vwell)
 tran 50n 24u 0 50n
 
-* branches, averaged over the last 4 us
-let supply = -i(vdd)
+* averaged over the last 4 us; the forward-biased p+ junctions feed NW, whose current leaves through CTRL
 let watts = -i(vdd)*v(vdd)
-let main = @n.xdut.xarray.xm1.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm2.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm3.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm4.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm5.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm6.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm7.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xm8.xn.nsg13_lv_nmos[ids]
-let replica = @n.xdut.xarray.xr1.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xr2.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xr3.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xr4.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xr5.xn.nsg13_lv_nmos[ids] + @n.xdut.xarray.xr6.xn.nsg13_lv_nmos[ids]
-let erramp = @n.xdut.xerramp.xm3.nsg13_lv_pmos[ids] + @n.xdut.xerramp.xm4.nsg13_lv_pmos[ids] + @n.xdut.xerramp.xm6.nsg13_lv_pmos[ids]
-let bias = @n.xdut.xerramp.xmb.nsg13_lv_nmos[ids]
-let divider = abs(@n.xdut.xdivider.xrt.nr1[ibody])
-* well current leaves through the sink, which the second stage does not feed
-let nwell = @n.xdut.xerramp.xm7.nsg13_lv_nmos[ids] - @n.xdut.xerramp.xm6.nsg13_lv_pmos[ids]
-meas tran supply_a avg supply from=20u to=24u
+let supply = -i(vdd)
+let divider = i(vdivider)
+let nwell = -i(vwell)
 meas tran power_w avg watts from=20u to=24u
-meas tran main_a avg main from=20u to=24u
-meas tran replica_a avg replica from=20u to=24u
-meas tran erramp_a avg erramp from=20u to=24u
-meas tran ibias_a avg bias from=20u to=24u
+meas tran supply_a avg supply from=20u to=24u
 meas tran divider_a avg divider from=20u to=24u
 meas tran nwell_a avg nwell from=20u to=24u
 let power_uw = power_w*1e6
-let main_ua = main_a*1e6
-let replica_ua = replica_a*1e6
-let erramp_ua = erramp_a*1e6
-let ibias_ua = ibias_a*1e6
-let divider_ua = divider_a*1e6
-let nwell_na = nwell_a*1e9
 let supply_ua = supply_a*1e6
-print power_uw supply_ua main_ua replica_ua erramp_ua ibias_ua divider_ua nwell_na
+let divider_ua = divider_a*1e6
+let ibias_ua = 1
+let core_ua = supply_ua - divider_ua - ibias_ua
+let nwell_na = nwell_a*1e9
+print power_uw supply_ua core_ua divider_ua ibias_ua nwell_na
 .endc
 .end

@@ -35,11 +35,4 @@ xm7 G OUT NW VDD VSS lna_unit
 xm8 G OUT NW VDD VSS lna_unit
 xd2 NW VSS lna_dummy
 
-* wire loads: output route to the mixer, gate bus, replica output, well
-xw1 OUT VSS cparasitic c=15f
-xw2 G VSS cparasitic c=8f
-xw3 OUTR VSS cparasitic c=4f
-xw4 REF VSS cparasitic c=4f
-* n-well to substrate junction, about 400 um2 of well at 0.08 fF/um2, not in the mos model
-xw5 NW VSS cparasitic c=35f
 .ends lna_array

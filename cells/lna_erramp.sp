@@ -11,8 +11,15 @@ xmt tail IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 * input pair, W/L = 10 puts 0.5 uA deep in weak inversion, so VGS stays near 0.3 V
 * and the tail keeps 0.28 V at ss_cold; 10 um2 each holds the offset near 2 mV
 * SENSE is on the output side of the mirror, the inverting input
-xm1 d1 REF tail VSS sg13_lv_nmos w=10u l=1u ng=5
-xm2 x SENSE tail VSS sg13_lv_nmos w=10u l=1u ng=5
+* each side is four 2.5 um units for the common-centroid layout (ABBA over BAAB)
+xm1a d1 REF tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm1b d1 REF tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm1c d1 REF tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm1d d1 REF tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm2a x SENSE tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm2b x SENSE tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm2c x SENSE tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
+xm2d x SENSE tail VSS sg13_lv_nmos w=2.5u l=1u ng=1
 
 * mirror load, long for gain and offset
 xm3 d1 d1 VDD VDD sg13_lv_pmos w=1u l=2u ng=1
@@ -35,11 +42,4 @@ xrz nz CTRL VSS rppd w=0.5u l=22.8u
 * RF swing off the body; it is most of the well pole, which sits above the 3 MHz crossover
 xcw CTRL VDD cap_cmim w=26u l=26u
 
-* wire loads; nz carries the bottom plate of the miller cap, CTRL the top plate of the well cap
-xw1 tail VSS cparasitic c=2f
-xw2 d1 VSS cparasitic c=2f
-xw3 x VSS cparasitic c=4f
-xw4 nz VSS cparasitic c=14f
-xw5 CTRL VSS cparasitic c=12f
-xw6 IBIAS VSS cparasitic c=2f
 .ends lna_erramp

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. The last row is a later case on the drawn core. Figures are from the schematic, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, and rows 9 to 13 the review of the plan for the drawn core, the crossings and the model. Figures are from the extracted core with the match, coupling and divider as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 1
      - tt, 30 samples: with 290 uA of main current and a four-unit replica, the output DC sigma was estimated at 45 mV, and a longer L was wrongly taken to shrink the 2 nm length term.
      - serious
-     - Power split at 200 uA main and 150 uA replica, main and replica built from 8 and 6 separate unit instances, error budget written in ``lna/budget.py``. The row is still missed (58.4 mV): the budget shows that the main stage alone gives 47 mV at the fixed current density of VGS = VDD/2, so no replica ratio within 500 uW meets it. The row is on ``signoff/pending`` and ``doc/notes/dc-sigma.md`` records three attempts.
+     - Power split at 200 uA main and 150 uA replica, main and replica built from 8 and 6 separate unit instances, error budget written in ``lna/budget.py``. The row is still missed (75.0 mV over 30 samples and 75.6 mV over 300 on the extracted core): the budget shows that the main stage alone gives 47 mV at the fixed current density of VGS = VDD/2, so no replica ratio within 500 uW meets it. The row is on ``signoff/pending`` and ``doc/notes/dc-sigma.md`` records three attempts.
      - Row ``dc_sigma``; ``make budget`` (array bench at tt through ``python3 -m lna.budget``), printing every share.
    * - 2
      - ff_hot with cap_cmim at 0.9 of its value, 2.400 GHz, 40 fF gate side and no real part: S11 of -5.5 dB.
      - serious
-     - Gate side of 104 fF: 67 fF of main stage with its Miller part (array bench, c_gate_ff), a 31 fF NMOS shunt, which does not follow the cap corner, and 6 fF of wire. Match centred between the cap extremes (11.4 nH, 256 fF series cap, 2 pF coupling) on the rf bench at tt, ss_cold and ff_hot. The loaded Q is 3.7 at tt and 3.8 at ss_cold (rf bench, match_q). S11 is -8.8 dB at ss_cold and -9.4 dB at ff_hot.
+     - Gate side of 104 fF: 67 fF of main stage with its Miller part (array bench, c_gate_ff), a 31 fF NMOS shunt, which does not follow the cap corner, and 6 fF of wire. Match centred between the cap extremes (11.4 nH, 256 fF series cap, 2 pF coupling) on the rf bench at tt, ss_cold and ff_hot, and checked again on the extracted core, where it needed no retune. The loaded Q is 3.75 at tt and 3.84 at ss_cold (rf bench, match_q). S11 is -8.97 dB at ss_cold and -8.92 dB at ff_hot.
      - Row ``s11`` at ss_cold and ff_hot (cap wcs and bcs).
    * - 3
      - Every corner, high A0 and deep forward bias: a plain Miller capacitor leaves the right-half-plane zero about twice the crossover, 45 to 52 degrees of margin.
      - serious
      - 12 kohm rppd nulling resistor (at least 2/gm6 at the lowest second-stage current) with 2 pF of Miller capacitance and a 10 uA second stage. Margin 78 to 89 degrees over the corners. A larger nulling resistor put its zero below the crossover and flattened the loop gain (``doc/notes/loop-phase-margin.md``).
-     - Row ``loop_phase_margin`` at every corner; the probe's double-injection formula is checked against a loop of known gain in ``tests/test_loop_probe.py``. The loop run at fs_hot with the well at the deep end of its range is not built yet and is listed on ``signoff/pending`` (``well_range_fs_hot``).
+     - Row ``loop_phase_margin`` at every corner; the probe's double-injection formula is checked against a loop of known gain in ``tests/test_loop_probe.py``. Row ``well_range_deep_margin`` (wellrange bench at fs_hot): 85.9 degrees with the well at its deep end.
    * - 4
      - ss_cold with Rg = 1 Mohm and 2 pF: a 2.9 us gate time constant, about 24 us to settle within 5 mV against the 20 us limit.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - fs_hot, 85 C: with the deep end of the well range where the junction current equals the sink current, the second stage has no gain left.
      - minor
      - The deep end is where the junction takes a quarter of the 10 uA sink current.
-     - Control-range run at fs_hot, not built yet, on ``signoff/pending`` (``well_range_fs_hot``). It will follow with the corner work and feed the datasheet.
+     - wellrange bench: at fs_hot the deep end is VDD - NW = 0.632 V with 2.50 uA of junction current, 37.9 dB of DC loop gain and 85.9 degrees of margin (row ``well_range_deep_margin``); at sf_cold the shallow end is VDD - NW = 0.045 V with 90.4 degrees (row ``well_range_shallow_margin``).
    * - 6
      - ff_hot (358 K): a port resistor given an instance temperature of 290 K still makes noise at the corner temperature, so a true 5.0 dB reads 5.4 dB.
      - minor
@@ -50,5 +50,30 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 8
      - Layout: the array's n-well (NW) and the error amplifier's PMOS wells (VDD) are drawn in separate leaf cells, each passing DRC and LVS alone. Placed side by side with the wells touching, or with CTRL routed to the wrong ring, NW is shorted to VDD and the loop cannot correct, while every row still passes on two extracted leaves joined by schematic wires.
      - serious
-     - A drawn core cell, lna_core, must hold both blocks with the two wells apart and CTRL on the NW ring only, pass DRC, LVS and extraction as one cell, and supply the extracted netlist of the binding benches. Not built yet, because no block is drawn in this release.
-     - ``signoff/pending`` (``lna_core_layout``).
+     - One drawn cell, lna_core, holds the array with its gate shunt and the error amplifier, with the NW well and its own ntap row more than 14 um from the amplifier's VDD well across a 10 um channel. CTRL and NW are separate ports joined at the top level. The cell passes DRC and LVS as one, and every binding row runs on its extracted netlist.
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, row ``core_dc_error``); the layout fault ``well_on_vdd``, a via stack that ties the array's well to VDD, is caught by LVS as NW shorted to VDD.
+   * - 9
+     - Power at tt on the extracted core: a bench that sums device currents inside the core (@n.xdut.xarray...[ids]) finds no such devices in the flat, renumbered netlist, so the run is void and a met row fails; the well's junction current had no port to be read at.
+     - serious
+     - The power bench takes its figure from the supply alone and splits it at top-level nets (divider, IBIAS, core); the split inside the core comes from ``make split``, a ``--schematic`` run that says so. CTRL and NW are separate core ports, and a 0 V source across their join reads the junction current in closed loop.
+     - Row ``power`` on the extracted core (439 uW); the power and wellrange benches read the junction current through the CTRL to NW join (0.08 nA at tt, 505 nA idle at fs_hot).
+   * - 10
+     - A planted fault in cells/lna_erramp.sp leaves the GDS and its extracted netlist unchanged, so dc_error stays near 2 mV and the fault is not caught; a layout fault in a configuration of kind models can only move a row; a GDS that is not rebuilt keeps the old layout.
+     - serious
+     - The circuit fault sits in a block that stays schematic (``divider_digits``, the lower divider body typed as 406 um). The layout fault lives in ``signoff/lna_core.toml`` with ``build = "make layout"`` and ``fails = "lvs"``. ``make layout`` rebuilds the GDS from ``layout/core.py`` with the venv's klayout module, and fails with a message when there is none.
+     - Faults check of both configurations: ``divider_digits`` is caught by row ``dc_error``, ``well_on_vdd`` by LVS.
+   * - 11
+     - A model bench that instantiates lna_array by name simulates its schematic once only lna_core is listed; a lone unit with its well held at VDD - 0.4 V misses the well's shift over the corners (0.10 V at sf_cold, 0.58 V at fs_hot), about 1 dB through gm_p.
+     - serious
+     - Every bench instantiates lna_core and probes only its ports and top-level nets. The array bench takes the unit's gm and gds from lone kit devices biased at the core's REF and NW, and the rest from the core's ports. The model takes the core's two-port y-parameters with the loop closed.
+     - Every bench of ``signoff/nerveless_lna.toml`` on the extracted core. The model and row ``model_gain`` are not built yet and stand on ``signoff/pending``.
+   * - 12
+     - ss transistors with bcs passives: about 90 of the 104 fF gate side is MOS, which the ss card thickens while the cap_cmim shrink, so the match moves with both; a crossing configuration in signoff/ would be swept into CI, where its rows without benches fail.
+     - serious
+     - The crossings run on the design as it ships, after the draw, from ``runs/crossings.toml`` outside signoff/, bench by bench with ``signoff sim --corner``.
+     - ``make crossings`` writes ``doc/crossings.rst``: all 30 figures met on the extracted core, the closest S11 of -7.17 dB at ss_bcs.
+   * - 13
+     - The area and the "extracted" marking covered only the core: the 11.4 nH inductor, about 2,800 um2 of MIM and 920 um of rppd lie outside lna_core; the 15 fF route to the mixer vanished with the array's wire loads, so the gain read high.
+     - serious
+     - The gate shunt is drawn inside the core. The estimates of the wires outside the core (15 fF route to the mixer, 4 fF gate feed, 4 fF REF feed) and of the unextracted well junction (15 fF) sit at the top level in ``lna_wires``. The area is stated as the drawn core plus an estimate of the rest, and figures are marked as extracted core with schematic match, coupling and divider.
+     - The README's area table; row ``gain`` on the extracted core with the route estimate (15.5 dB at tt).

@@ -2,7 +2,17 @@
 
 ## Failure
 
-The fixed-seed mismatch run of the dcout bench (30 samples, tt, schematic) gives an output DC sigma of 58.4 mV against the 40 mV limit. A 30-sample sigma is itself uncertain by about 13 %: the same sizing gave 66.8 mV before the gate shunt was added to lna_coupling, which adds random draws to the netlist and so changes the samples. The error budget (`make budget`, from the array bench at tt) predicts 71.3 mV and splits it as follows:
+The fixed-seed mismatch run of the dcout bench (30 samples, tt) gives an output DC sigma of 75.0 mV on the extracted core against the 40 mV limit. The same 30 seeds read 66.8 mV on the first schematic, 58.4 mV after the gate shunt was added to lna_coupling and 65.7 mV on the schematic core after the shunt moved into lna_core, because each change of the netlist reorders the random draws. The longer runs of `make mismatch` (dcout at tt, 300 samples, one simulation at a time, 2026-12-23) read:
+
+| Netlist | Samples | Sigma | Command |
+|---|---|---|---|
+| extracted core | 30 | 75.0 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt` |
+| extracted core | 300 | 75.6 mV | `make mismatch` (5 min 22 s) |
+| schematic core | 300 | 67.5 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt --samples 300 --schematic -j 1` (3 min 45 s) |
+
+A 300-sample sigma is uncertain by about 4 %, so the two 300-sample figures lie about three standard errors apart. Magic extracts each two-finger PMOS unit as two one-finger devices, each with its own draw, but by the kit's mismatch formula (threshold and current factor scaled by one over the root of the device area, W and L deviations absolute) that split leaves the threshold and current-factor terms unchanged and moves the W and L terms by under 2 mV, so it does not account for the difference. The row is judged on the extracted figure.
+
+The error budget (`make budget`, from the array bench at tt) predicts 71.3 mV and splits it as follows:
 
 | Share | Sigma |
 |---|---|
@@ -29,4 +39,4 @@ The gates sit at VDD/2, so the current density of each device is fixed by the ki
 
 The replica stays at six units (150 uA). Eight units, the best within the power limit, gain 5 mV and leave no power margin (about 499 uW by the power sum of the budget).
 
-The row stays on the pending list with 58.4 mV, the figure of the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
+The row stays on the pending list with 75.0 mV (30 samples) and 75.6 mV (300 samples) on the extracted core, the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
