@@ -29,3 +29,7 @@ With that PMOS width the first full sign-off run missed dc_error at sf_cold (36.
 ## Second fix
 
 The PMOS is 1.84 um a unit, which moves every corner about 0.08 V deeper, and the sink of the second stage is 10 uA, so the deep end (a quarter of the sink current in the junctions) also moves deeper. The dcout bench now finds the well 0.10 V below VDD at sf_cold, 0.40 V at tt and 0.58 V at fs_hot, with dc_error of 2.3 mV at sf_cold and at most 1.2 mV elsewhere. The later gate shunt (see the gate-side note) raised these to 2.4 mV at sf_cold and 2.0 mV at ff_hot.
+
+## Range on the drawn core
+
+The wellrange bench (extracted core) puts the deep end at 0.632 V of forward bias at fs_hot and the shallow end, where the loop keeps 20 dB of DC gain, at 0.045 V at sf_cold. The idle points sit 55 mV and 51 mV inside those ends, so the skewed corners use almost the whole range. Mismatch moves the well further: 30 fixed-seed samples of the dcout bench (`signoff sim signoff/nerveless_lna.toml dcout --corner CORNER --samples 30`, run by hand, not in CI) keep it between 0.542 V and 0.599 V of forward bias at fs_hot, inside the deep end, and between 0.041 V and 0.135 V at sf_cold, where one sample lies 4 mV past the 20 dB point and its replica error rises to 8.7 mV against at most 4.4 mV at fs_hot. The loop holds in every sample, but a wider range would need a deeper sink or a stronger second stage at the shallow end.
