@@ -2,7 +2,7 @@
 
 .include cells/nerveless_lna.sp
 
-* nerveless_lna built from its blocks, with ammeters at the divider and the CTRL to NW join
+* nerveless_lna built from its blocks, with ammeters at the divider, IBIAS and the CTRL to NW join
 xmatch rfin m 0 lna_match
 xcoupling m g ref 0 lna_coupling
 xcore g ref rfout outr outr ctrl nw ibias vdd 0 lna_core
@@ -12,7 +12,8 @@ vdivider vdd vdiv 0
 vwell ctrl nw 0
 
 vdd vdd 0 pwl(0 0 1u {vdd})
-ibias vdd ibias pwl(0 0 1u 1u)
+vbias vdd vbias 0
+ibias vbias ibias pwl(0 0 1u 1u)
 
 * quiet 50 ohm port
 vemf emf 0 0
@@ -24,22 +25,24 @@ xcs rfout nm cap_cmim w=36.5u l=36.5u
 xrl nm 0 0 rppd w=1u l=7.5u
 
 .control
-save vdd i(vdd) i(vdivider) i(vwell)
+save vdd i(vdd) i(vdivider) i(vbias) i(vwell)
 tran 50n 24u 0 50n
 
 * averaged over the last 4 us; the forward-biased p+ junctions feed NW, whose current leaves through CTRL
 let watts = -i(vdd)*v(vdd)
 let supply = -i(vdd)
 let divider = i(vdivider)
+let bias = i(vbias)
 let nwell = -i(vwell)
 meas tran power_w avg watts from=20u to=24u
 meas tran supply_a avg supply from=20u to=24u
 meas tran divider_a avg divider from=20u to=24u
+meas tran ibias_a avg bias from=20u to=24u
 meas tran nwell_a avg nwell from=20u to=24u
 let power_uw = power_w*1e6
 let supply_ua = supply_a*1e6
 let divider_ua = divider_a*1e6
-let ibias_ua = 1
+let ibias_ua = ibias_a*1e6
 let core_ua = supply_ua - divider_ua - ibias_ua
 let nwell_na = nwell_a*1e9
 print power_uw supply_ua core_ua divider_ua ibias_ua nwell_na

@@ -2,7 +2,7 @@
 
 .subckt lna_coupling M G REF VSS
 
-* coupling cap, 2 pF, large against the 104 fF gate side in lna_core so the divider loses 0.4 dB
+* coupling cap, 2 pF, large against the 100 fF gate side so the divider loses 0.4 dB
 * bottom plate on M, where its plate load joins the tank
 xcc G M cap_cmim w=36.5u l=36.5u
 

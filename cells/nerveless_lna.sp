@@ -5,14 +5,18 @@
 .include lna_core.sp
 .include lna_divider.sp
 
-* estimated wires outside the core: the route to the mixer, the gate feed from the
-* coupling cap and the REF feed from the divider
-* the drawn well's junction to the substrate is not extracted: about 150 um2 and 75 um
-* of edge, taken as 15 fF
+* estimated loads outside the extracted core, wires at about 0.1 fF/um
 .subckt lna_wires G REF RFOUT NW VSS
+
+* route to the mixer, about 150 um
 xw1 RFOUT VSS cparasitic c=15f
+
+* gate feed from the coupling cap beside the core, and REF from the divider, about 40 um each
 xw2 G VSS cparasitic c=4f
 xw3 REF VSS cparasitic c=4f
+
+* junction of the drawn well to the substrate, which extraction leaves out and the kit does not
+* model: 147 um2 at about 0.08 fF/um2 and 74 um of edge at about 0.04 fF/um
 xw4 NW VSS cparasitic c=15f
 .ends lna_wires
 

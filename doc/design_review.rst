@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 2
      - ff_hot with cap_cmim at 0.9 of its value, 2.400 GHz, 40 fF gate side and no real part: S11 of -5.5 dB.
      - serious
-     - Gate side of 104 fF: 67 fF of main stage with its Miller part (array bench, c_gate_ff), a 31 fF NMOS shunt, which does not follow the cap corner, and 6 fF of wire. Match centred between the cap extremes (11.4 nH, 256 fF series cap, 2 pF coupling) on the rf bench at tt, ss_cold and ff_hot, and checked again on the extracted core, where it needed no retune. The loaded Q is 3.75 at tt and 3.84 at ss_cold (rf bench, match_q). S11 is -8.97 dB at ss_cold and -8.92 dB at ff_hot.
+     - Gate side of 104 fF: 67 fF of main stage with its Miller part (array bench, c_gate_ff), a 31 fF NMOS shunt, which does not follow the cap corner, and 6 fF of wire. Match centred between the cap extremes (11.4 nH, 256 fF series cap, 2 pF coupling) on the rf bench at tt, ss_cold and ff_hot, and checked again on the extracted core, where it needed no retune. The loaded Q is 3.75 at tt and 3.84 at ss_cold (rf bench, match_q). S11 is -8.97 dB at ss_cold and -8.92 dB at ff_hot. On the extracted core the G port of lna_core reads 91 fF at tt (array bench), about 101 fF with the coupling plate and the gate feed.
      - Row ``s11`` at ss_cold and ff_hot (cap wcs and bcs).
    * - 3
      - Every corner, high A0 and deep forward bias: a plain Miller capacitor leaves the right-half-plane zero about twice the crossover, 45 to 52 degrees of margin.

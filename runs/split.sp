@@ -18,6 +18,7 @@ xrl nm 0 0 rppd w=1u l=7.5u
 
 * device probes reach into the schematic core, so this deck runs with --schematic only
 .control
+echo netlist: schematic core
 save i(vdd) @n.xdut.xcore.xerramp.xmb.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xarray.xm1.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xarray.xm2.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xarray.xm3.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xarray.xm4.xn.nsg13_lv_nmos[ids]
 save @n.xdut.xcore.xarray.xm5.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xarray.xm6.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xarray.xm7.xn.nsg13_lv_nmos[ids] @n.xdut.xcore.xarray.xm8.xn.nsg13_lv_nmos[ids]

@@ -13,6 +13,6 @@ lna_core is drawn by `layout/core.py` from two block modules, `layout/inverter_a
 
 ## Extraction against the schematic estimates
 
-Magic's capacitance-only extraction gives 12.0 fF of wiring on G (the schematic carried 8 fF inside the array), 8.6 fF on RFOUT, 27 fF on the amplifier's first-stage output x (estimated at 4 fF), 18 fF on nz and 20 fF on CTRL. G to RFOUT, the wiring part of the Miller capacitance, is 1.4 fF. The n-well to substrate junction is not extracted, so the top level carries 15 fF on NW for the drawn well of about 150 um2.
+Magic's capacitance-only extraction gives 12.0 fF of wiring on G (the schematic carried 8 fF inside the array), 8.6 fF on RFOUT, 27 fF on the amplifier's first-stage output x (estimated at 4 fF), 19 fF on nz and 20 fF on CTRL (net totals of the netlist extracted by `signoff run signoff/lna_core.toml`). G to RFOUT, the wiring part of the Miller capacitance, is 1.4 fF. The n-well to substrate junction is not extracted, so the top level carries 15 fF on NW for the drawn well of about 150 um2.
 
 No row broke. The gate side seen at the core's G port is 91.2 fF at tt (array bench, c_gate_ff, extracted core), against 89.6 fF for the schematic core, and with the coupling plate and the 4 fF gate feed it stays near 101 fF. The match needed no retune: on the extracted core the worst in-band S11 is -8.97 dB at ss_cold and -8.92 dB at ff_hot (rf bench), so the tuning is still centred between the cap extremes. The loop margin at tt is 86.0 degrees on the extracted core and 85.5 degrees on the schematic core (loop bench).
