@@ -66,8 +66,11 @@ let sys_div = v(ref) - vdd/2
 * supply power less the main and replica units, taken as 14 lone units
 let other_power = (-i(vdd) - (n_main + n_rep)*id_unit)*vdd
 let nwell = v(nw)
+* dc current into G, which the bias resistor turns into a gate offset in the circuit
+let i_gate = -i(vg)
 print vdd id_unit gm_n gm_p gds_n gds_p w_n l_n w_p l_p sl_n sl_p n_main n_rep
 print ea_w1 ea_l1 ea_w3 ea_l3 ea_gm1 ea_gm3 div_sigma_r sys_ea sys_rep sys_div other_power
+print i_gate
 
 * main dc gain from the gate
 ac lin 1 10 10

@@ -6,7 +6,8 @@
 * bottom plate on M, where its plate load joins the tank
 xcc G M cap_cmim w=36.5u l=36.5u
 
-* gate bias, 270 kohm: Rg*(Cc + C_G) = 0.57 us, well inside the 1.5 us start-up share
+* gate bias, 298 kohm at tt (passives bench, 1 kHz; 396 kohm at ss_cold): Rg*(Cc + C_G) = 0.63 us,
+* well inside the 1.5 us start-up share
 xrg G REF VSS rhigh w=0.5u l=92u
 
 * plate loads: bottom plate to substrate about 0.006 fF/um2 plus fringe

@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 4
      - ss_cold with Rg = 1 Mohm and 2 pF: a 2.9 us gate time constant, about 24 us to settle within 5 mV against the 20 us limit.
      - serious
-     - Rg = 270 kohm of rhigh, so Rg·(Cc + C_G) is about 0.57 us at tt. The startup bench prints V(G) - V(REF). Settling is 10.0 us at ss_cold.
+     - Rg is rhigh of 298 kohm at tt (passives bench at 1 kHz), so Rg·(Cc + C_G) is about 0.63 us at tt. The startup bench prints V(G) - V(REF). Settling is 10.0 us at ss_cold.
      - Row ``startup`` at every corner, ss_cold the slowest.
    * - 5
      - fs_hot, 85 C: with the deep end of the well range where the junction current equals the sink current, the second stage has no gain left.

@@ -30,7 +30,7 @@ VSS --Rbot--+                               |  ^ IBIAS, 1 uA
 | Cell | Contents |
 |---|---|
 | lna_match | 256 fF series cap_cmim, 11.4 nH shunt inductor as a lumped L with 17.5 ohm of loss (Q = 10 at 2.44 GHz); schematic |
-| lna_coupling | 2 pF cap_cmim from M to the gates, 270 kohm rhigh from the gates to REF; schematic |
+| lna_coupling | 2 pF cap_cmim from M to the gates, rhigh of 298 kohm at tt from the gates to REF; schematic |
 | lna_array | 8 main and 6 replica instances of one unit finger pair (NMOS 0.72/0.3 um, PMOS 1.84/0.3 um), interleaved, with end dummies, PMOS bulks on NW |
 | lna_erramp | 5T OTA (NMOS pair of four units a side, PMOS mirror, 1 uA tail from IBIAS), PMOS common-source stage into a 10 uA sink, 2 pF Miller cap with a 12 kohm rppd nulling resistor, 1 pF well decoupling to VDD |
 | lna_core | lna_array, the 31 fF NMOS gate shunt on G and lna_erramp, drawn as one cell by `layout/core.py`; ports G REF RFOUT OUTR SENSE CTRL NW IBIAS VDD VSS |
@@ -61,7 +61,7 @@ Of the stretch figures at tt, the S11 of -16.6 dB (at most -10 dB) is met and th
 
 At the crossings of the corners (`make crossings`, `doc/crossings.rst`), every figure of the rf, noise, dcout, loop and startup benches holds on the extracted core; the closest is an S11 of -7.2 dB at ss transistors with bcs passives.
 
-The power bench reads 366 uA from the supply at tt: 360 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.08 nA of n-well junction current through the CTRL to NW join (extracted core). Inside the core, `make split` (a `--schematic` run of the schematic core) gives 198 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone 270 kohm rhigh reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
+The power bench reads 366 uA from the supply at tt: 360 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.08 nA of n-well junction current through the CTRL to NW join (extracted core). Inside the core, `make split` (a `--schematic` run of the schematic core) gives 198 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone rhigh of about 300 kohm reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
 
 ### Well control range
 

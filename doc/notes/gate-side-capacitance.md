@@ -8,4 +8,4 @@ The first cut met S11 at every corner, but the gate side held only 73 fF: 67 fF 
 
 The shunt is an NMOS held in inversion by the gate bias (9 um by 0.3 um, 31 fF at 0.6 V), which does not follow the cap corner. The match is retuned to 11.4 nH, and the worst S11 is -8.8 dB (ss_cold) with -9.4 dB at ff_hot. The loaded Q is 3.7 at tt and 3.8 at ss_cold.
 
-The cost is 0.2 dB of noise figure and 0.3 dB of gain at tt: 5.10 dB and 15.8 dB, against 4.87 dB and 16.1 dB without the shunt. The noise figure stretch row (at most 5 dB at tt) is missed by 0.1 dB. Its gate leakage through the 270 kohm bias resistor also raises dc_error at ff_hot from 1.0 mV to 2.0 mV.
+The cost is 0.2 dB of noise figure and 0.3 dB of gain at tt: 5.10 dB and 15.8 dB, against 4.87 dB and 16.1 dB without the shunt. The noise figure stretch row (at most 5 dB at tt) is missed by 0.1 dB. Its gate leakage through the bias resistor (298 kohm at tt, 195 kohm at ff_hot) also raises dc_error at ff_hot from 1.0 mV to 2.0 mV.
