@@ -1,0 +1,175 @@
+import csv
+import re
+from pathlib import Path
+
+import pytest
+
+from lna import bias, mismatch
+
+LOG = Path(__file__).resolve().parent / "cases" / "mismatch" / "run.log"
+NETLISTS = ["lna_core.spice", "lna_coupling.schematic.spice", "lna_divider.schematic.spice",
+            "lna_match.schematic.spice"]
+
+# mean 3, sample sigma sqrt(90/3) = 5.477, population sigma 4.743
+KNOWN = [1.0, -3.0, 4.0, 10.0]
+
+
+def with_value(text, name, value):
+    edited, count = re.subn(rf"(?m)^{name} = \S+$", f"{name} = {value}", text)
+    assert count == 1, f"{name} is not in the case log once"
+    return edited
+
+
+def make_run(folder, offsets, point="tt"):
+    (folder / "netlists").mkdir(parents=True)
+    for name in NETLISTS:
+        (folder / "netlists" / name).write_text("")
+    template = LOG.read_text()
+    for n, offset in enumerate(offsets, 1):
+        sample = folder / "spec" / "dcout" / f"{point}_sample_{n}"
+        sample.mkdir(parents=True)
+        text = with_value(template, "vout_off_mv", offset)
+        text = with_value(text, "replica_mv", -offset / 2)
+        (sample / "run.log").write_text(text)
+    return folder
+
+
+def record(run, out, samples, case="loop_on", extra=()):
+    return mismatch.main([str(run), "--samples", str(samples), "--case", case, "--out", str(out),
+                          "--parts", "replica_mv", "divider_mv", "absent_mv", "--date", "2000-01-02", *extra])
+
+
+def read_rows(path):
+    lines = path.read_text().splitlines()
+    return [line for line in lines if line.startswith("#")], list(csv.DictReader(l for l in lines if not l.startswith("#")))
+
+
+@pytest.mark.parametrize("offsets", [KNOWN, KNOWN[::-1]], ids=["forward", "reversed"])
+def test_spread_of_a_known_set(tmp_path, offsets):
+    run = make_run(tmp_path / "run", offsets)
+    out = tmp_path / "mismatch.csv"
+
+    assert record(run, out, len(offsets)) == 0
+    comments, rows = read_rows(out)
+    by_figure = {row["figure"]: row for row in rows}
+
+    offset = by_figure["vout_off_mv"]
+    assert float(offset["min"]) == -3.0
+    assert float(offset["max"]) == 10.0
+    assert float(offset["mean"]) == pytest.approx(3.0)
+    assert float(offset["sigma"]) == pytest.approx(90 ** 0.5 / 3 ** 0.5, rel=1e-3)
+    assert offset["samples"] == "4" and offset["unit"] == "mV" and offset["case"] == "loop_on"
+    assert offset["netlist"] == "extracted core, schematic match, coupling and divider"
+
+    # parts follow the sign of their own values, and a part that no sample prints is left out
+    replica = by_figure["replica_mv"]
+    assert float(replica["min"]) == -5.0 and float(replica["max"]) == 1.5
+    assert float(replica["sigma"]) == pytest.approx(float(offset["sigma"]) / 2, rel=1e-3)
+    assert float(by_figure["divider_mv"]["sigma"]) == 0
+    assert "absent_mv" not in by_figure
+
+    assert comments[0] == "# generator: lna/mismatch.py"
+    assert comments[1].startswith("# command: ") and comments[2] == "# date: 2000-01-02"
+    assert comments[3].startswith("# netlist: extracted core")
+    assert any("ddof=1" in line for line in comments)
+
+
+def test_second_case_keeps_the_first(tmp_path):
+    out = tmp_path / "mismatch.csv"
+    assert record(make_run(tmp_path / "on", KNOWN), out, 4) == 0
+    assert record(make_run(tmp_path / "off", [2.0, 4.0], point="tt_forward_bias_held_v_0.4"), out, 2,
+                  case="loop_off", extra=["--command", "make loopoff", "--about", "well held"]) == 0
+
+    comments, rows = read_rows(out)
+    assert [(row["case"], row["figure"]) for row in rows if row["figure"] == "vout_off_mv"] == \
+        [("loop_on", "vout_off_mv"), ("loop_off", "vout_off_mv")]
+    assert comments[1] == "# command: make mismatch-record, make loopoff"
+    assert "# case loop_off: well held" in comments
+
+
+def failed(tmp_path, run, samples):
+    out = tmp_path / "mismatch.csv"
+    status = record(run, out, samples)
+    _, rows = read_rows(out)
+    return status, rows
+
+
+def assert_failed_row(status, rows, words):
+    assert status == 1
+    row = next(row for row in rows if row["figure"] == "vout_off_mv")
+    assert row["note"].startswith("failed") and words in row["note"]
+    assert row["sigma"] == row["mean"] == ""
+
+
+def test_missing_sample_folder_fails(tmp_path):
+    run = make_run(tmp_path / "run", [1.0, 2.0, 3.0, 4.0, 5.0])
+    for path in (run / "spec" / "dcout" / "tt_sample_3").iterdir():
+        path.unlink()
+    (run / "spec" / "dcout" / "tt_sample_3").rmdir()
+    assert_failed_row(*failed(tmp_path, run, 5), "sample 3")
+
+
+def test_sample_without_log_fails(tmp_path):
+    run = make_run(tmp_path / "run", [1.0, 2.0, 3.0])
+    (run / "spec" / "dcout" / "tt_sample_2" / "run.log").unlink()
+    assert_failed_row(*failed(tmp_path, run, 3), "run.log")
+
+
+@pytest.mark.parametrize("garbled", ["2.97826e+0x", "nan", "-inf"])
+def test_garbled_value_fails(tmp_path, garbled):
+    run = make_run(tmp_path / "run", [1.0, 2.0, 3.0])
+    log = run / "spec" / "dcout" / "tt_sample_2" / "run.log"
+    log.write_text(with_value(log.read_text(), "vout_off_mv", garbled))
+    assert_failed_row(*failed(tmp_path, run, 3), "sample 2")
+
+
+def test_figure_printed_twice_or_not_at_all_fails(tmp_path):
+    run = make_run(tmp_path / "run", [1.0, 2.0, 3.0])
+    log = run / "spec" / "dcout" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text() + "vout_off_mv = 7.0\n")
+    assert_failed_row(*failed(tmp_path, run, 3), "2 times")
+
+    log = run / "spec" / "dcout" / "tt_sample_1" / "run.log"
+    log.write_text(re.sub(r"(?m)^vout_off_mv = .*\n", "", log.read_text()))
+    assert_failed_row(*failed(tmp_path, run, 3), "not printed")
+
+
+def test_part_printed_by_some_samples_only_fails(tmp_path):
+    run = make_run(tmp_path / "run", [1.0, 2.0, 3.0])
+    log = run / "spec" / "dcout" / "tt_sample_3" / "run.log"
+    log.write_text(re.sub(r"(?m)^replica_mv = .*\n", "", log.read_text()))
+    assert_failed_row(*failed(tmp_path, run, 3), "replica_mv is not printed")
+
+
+@pytest.mark.parametrize("asked", [3, 5])
+def test_wrong_count_fails(tmp_path, asked):
+    run = make_run(tmp_path / "run", [1.0, 2.0, 3.0, 4.0])
+    assert_failed_row(*failed(tmp_path, run, asked), "sample")
+
+
+def test_saved_exit_status(tmp_path):
+    status = tmp_path / "run.rc"
+    log = tmp_path / "run.log"
+    log.write_text("row dc_sigma, missed on the schematic: 75.6 mV (at most 40) at tt\n")
+    for code, passes in (("0", True), ("1", True), ("2", False)):
+        status.write_text(code)
+        if passes:
+            mismatch.check_status(status)
+        else:
+            with pytest.raises(mismatch.RunError, match="exit status 2"):
+                mismatch.check_status(status)
+
+    # exit 1 with no row missed is a failed run
+    log.write_text("ngspice: error\n")
+    status.write_text("1")
+    with pytest.raises(mismatch.RunError, match="ngspice: error"):
+        mismatch.check_status(status)
+
+
+def test_forward_biased_emitters_of_the_well():
+    # two sources on VDD of 0.3128 um2 (one each way round) and one of 0.5 um2 on a continued line;
+    # the drains, the dummy on NW, the amplifier's pmos on VDD and the other cell are left out
+    count, area, perimeter = bias.forward_emitters(LOG.with_name("cells.spice"))
+    assert count == 3
+    assert area == pytest.approx(2 * 0.3128 + 0.5)
+    assert perimeter == pytest.approx(2 * 2.52 + 3)
