@@ -1,0 +1,31 @@
+* noise_sweep: noise figure across 2.30 to 2.60 GHz for the datasheet curves, noiseless port resistor, referred to 290 K
+
+.include cells/nerveless_lna.sp
+.options sparse
+
+xdut rfin rfout vdd 0 ibias nerveless_lna
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+
+* the port resistor is noiseless, so the corner temperature never enters the source noise
+vemf emf 0 dc 0 ac 1
+rport emf rfin 50 noisy=0
+
+* mixer input load
+xcl rfout 0 cap_cmim w=8.1u l=8.1u
+xcs rfout nm cap_cmim w=36.5u l=36.5u
+xrl nm 0 0 rppd w=1u l=7.5u
+
+* one axis for both analyses in 5 MHz steps, with 2.44 GHz on it, because the plot divides one by the other
+.control
+op
+ac lin 61 2.30e9 2.60e9
+noise v(rfout) vemf lin 61 2.30e9 2.60e9
+setplot ac1
+write noise.raw v(rfout) v(emf)
+set appendwrite
+setplot noise1
+write noise.raw onoise_spectrum
+.endc
+.end

@@ -1,0 +1,86 @@
+# test case: corners and rows of the datasheet tests, round numbers
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.14
+temp = 0
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.26
+temp = 85
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "sf_cold"
+process = "sf"
+vdd = 1.14
+temp = 0
+
+[[corner]]
+name = "fs_hot"
+process = "fs"
+vdd = 1.26
+temp = 85
+
+[[spec]]
+name = "gain"
+figure = "rf.gain_db"
+min = 8
+unit = "dB"
+about = "gain at 2.44 GHz"
+
+[[spec]]
+name = "noise_figure"
+figure = "noise.nf_db"
+max = 7
+unit = "dB"
+about = "noise figure at 2.44 GHz"
+
+[[spec]]
+name = "power"
+figure = "power.power_uw"
+max = 500
+unit = "uW"
+corners = ["tt"]
+about = "supply power"
+
+[[spec]]
+name = "dc_sigma"
+figure = "dcout.vout_off_mv"
+max = 40
+unit = "mV"
+samples = 30
+statistic = "sigma"
+about = "output DC sigma"
+
+[[spec]]
+name = "model_gain"
+figure = "model.gain_err_db"
+max = 1
+unit = "dB"
+about = "|model gain - transistor gain|"
+
+[[spec]]
+name = "s11_stretch"
+figure = "rf.s11_max_db"
+max = -10
+unit = "dB"
+stretch = true
+corners = ["tt"]
+about = "worst S11 in band, typical"
