@@ -25,7 +25,7 @@ budget: $(VENV)/ok
 	@grep -E '^(share_|sigma_|sys_|systematic_|n_rep|a0 )' build/signoff/nerveless_lna.sim.array/spec/array/tt/post.log
 
 # curves from the rf runs that `make test` leaves in build/, and the core from its gds
-plots: $(VENV)/ok layout
+plots: $(VENV)/ok layout curves
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py
 	$(LAYOUT_PYTHON) doc/layout_plot.py
 
@@ -88,3 +88,145 @@ crossings: $(VENV)/ok layout
 # output DC sigma over 300 fixed-seed samples at tt, one simulation at a time
 mismatch: $(VENV)/ok layout
 	signoff sim $(CONFIG) dcout --corner tt --samples 300 -j 1
+
+BIAS := runs/bias.toml
+BIAS_RUNS := build/bias
+BIAS_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+JUNCTION_CORNERS := tt fs_hot ff_hot
+MISMATCH_RUN ?= build/signoff/nerveless_lna.sim.dcout
+MISMATCH_SAMPLES := 300
+LOOPOFF_SAMPLES := 300
+MISMATCH_PARTS := replica_mv divider_mv replica_to_main_mv
+
+.PHONY: mismatch-record loopoff junction
+
+# one timed signoff sim into build/bias/NAME, with NAME.rc, NAME.log and NAME.time beside it
+bias_sim = start=$$(date +%s); \
+	signoff sim $(BIAS) $(2) -j 1 --out $(BIAS_RUNS)/$(1) > $(BIAS_RUNS)/$(1).log 2>&1; \
+	echo $$? > $(BIAS_RUNS)/$(1).rc; \
+	echo "$(1): exit status $$(cat $(BIAS_RUNS)/$(1).rc), $$(( $$(date +%s) - start )) s" | tee $(BIAS_RUNS)/$(1).time
+
+# records the run of make mismatch, or of the same command in MISMATCH_RUN
+mismatch-record: $(VENV)/ok
+	$(PYTHON) -m lna.mismatch $(MISMATCH_RUN) --bench dcout --corner tt --samples $(MISMATCH_SAMPLES) \
+		--case loop_on --figures vout_off_mv --parts $(MISMATCH_PARTS) --command "make mismatch-record" \
+		--about "dcout bench with the loop closed, settled transient at tt, fixed seeds 1 to $(MISMATCH_SAMPLES)"
+
+# the held drop is read from a closed-loop op at tt, then kept at every corner
+loopoff: $(VENV)/ok
+	@mkdir -p $(BIAS_RUNS); rm -rf $(BIAS_RUNS)/loopoff* $(BIAS_RUNS)/dcout.*; status=0; \
+	$(call bias_sim,loopoff_idle.tt,loopoff_idle --corner tt --samples 0); \
+	held=$$($(PYTHON) -m lna.bias held $(BIAS_RUNS)/loopoff_idle.tt) || { held=""; status=1; }; \
+	for corner in $(BIAS_CORNERS); do \
+		$(call bias_sim,dcout.$$corner,dcout --corner $$corner --samples 0); \
+		if [ -n "$$held" ]; then \
+			$(call bias_sim,loopoff.$$corner,loopoff --corner $$corner --samples 0 --at forward_bias_held_v=$$held); \
+		fi; \
+	done; \
+	if [ -n "$$held" ]; then \
+		$(call bias_sim,loopoff_mismatch.tt,loopoff --corner tt --samples $(LOOPOFF_SAMPLES) --at forward_bias_held_v=$$held); \
+	fi; \
+	$(PYTHON) -m lna.bias loopoff --runs $(BIAS_RUNS) --corners "$(BIAS_CORNERS)" || status=1; \
+	$(PYTHON) -m lna.mismatch $(BIAS_RUNS)/loopoff_mismatch.tt --status $(BIAS_RUNS)/loopoff_mismatch.tt.rc \
+		--bench loopoff --corner tt --samples $(LOOPOFF_SAMPLES) --case loop_off --figures vout_off_mv \
+		--parts $(MISMATCH_PARTS) --command "make loopoff" \
+		--about "loopoff bench (op) at tt with NW held at a fixed VDD - NW of $$held V and CTRL on its own node, fixed seeds 1 to $(LOOPOFF_SAMPLES)" \
+		|| status=1; \
+	exit $$status
+
+junction: $(VENV)/ok
+	@mkdir -p $(BIAS_RUNS); rm -rf $(BIAS_RUNS)/wellrange.* $(BIAS_RUNS)/pnp.*; status=0; \
+	for corner in $(JUNCTION_CORNERS); do \
+		$(call bias_sim,wellrange.$$corner,wellrange --corner $$corner --samples 0); \
+		if arguments=$$($(PYTHON) -m lna.bias pnp-args $(BIAS_RUNS)/wellrange.$$corner); then \
+			$(call bias_sim,pnp.$$corner,pnp --corner $$corner --samples 0 $$arguments); \
+		else \
+			status=1; \
+		fi; \
+	done; \
+	$(PYTHON) -m lna.bias junction --runs $(BIAS_RUNS) --corners "$(JUNCTION_CORNERS)" || status=1; \
+	exit $$status
+
+SWEEP_RUNS := build/sweep
+SWEEP_CORNERS := tt:tt ss_cold:ss ff_hot:ff sf_cold:sf fs_hot:fs
+SWEEP_VDD := 1.14 1.2 1.26
+SWEEP_TEMP := 0 27 55 85
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: sweep
+
+# the model bench at every supply and temperature of each process corner (with its passives),
+# two simulations at a time; the record is written before a failed point fails the target
+sweep: $(VENV)/ok layout
+	@rm -rf $(SWEEP_RUNS); status=0; \
+	for pair in $(SWEEP_CORNERS); do \
+		corner=$${pair%%:*}; \
+		signoff sim $(CONFIG) model --corner $$corner -j 2 --out $(SWEEP_RUNS)/$$corner \
+			--at vdd=$(subst $(space),$(comma),$(SWEEP_VDD)) --at temp=$(subst $(space),$(comma),$(SWEEP_TEMP)) \
+			> $(SWEEP_RUNS).$$corner.log 2>&1 || status=1; \
+		tail -n 2 $(SWEEP_RUNS).$$corner.log; \
+	done; \
+	$(PYTHON) -m lna.sweep --runs $(SWEEP_RUNS) --corners "$(SWEEP_CORNERS)" --vdd "$(SWEEP_VDD)" \
+		--temp "$(SWEEP_TEMP)" --csv doc/sweep.csv --png doc/sweep.png || status=1; \
+	exit $$status
+
+CURVE_RUNS := build/curves
+CURVE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: curves datasheet
+
+# noise figure across 2.30 to 2.60 GHz at each corner, for the curves of make plots
+curves: $(VENV)/ok layout
+	@status=0; \
+	for corner in $(CURVE_CORNERS); do \
+		rm -rf $(CURVE_RUNS)/$$corner; \
+		signoff sim runs/curves.toml noise_sweep --corner $$corner -j 1 --out $(CURVE_RUNS)/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# from the runs that `make test` leaves in build/ and the records in doc/
+datasheet: $(VENV)/ok
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/datasheet.py
+
+RFCHAR := runs/rfchar.toml
+RFCHAR_RUNS := build/linearity
+LINEARITY_CORNERS := tt ss_cold ff_hot
+PSRR_CORNERS := tt
+PADCAP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+TOUCHSTONE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+TOUCHSTONE_RUNS := build/touchstone
+
+.PHONY: linearity psrr padcap touchstone
+
+# bench $(1) at each corner of $(3), one timed signoff sim into $(2)/BENCH.CORNER with
+# BENCH.CORNER.rc, .log and .seconds beside it; the drawn core's gds must already exist
+rfchar_sim = @test -f build/gds/lna_core.gds || { echo "build/gds/lna_core.gds is missing, run make layout first"; exit 1; }; \
+	mkdir -p $(2); \
+	for corner in $(3); do \
+		run=$(2)/$(1).$$corner; rm -rf $$run; start=$$(date +%s); \
+		{ signoff sim $(RFCHAR) $(1) --corner $$corner --samples 0 -j 1 --out $$run; echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+		echo $$(( $$(date +%s) - start )) > $$run.seconds; \
+	done
+
+linearity: $(VENV)/ok
+	$(call rfchar_sim,p1db,$(RFCHAR_RUNS),$(LINEARITY_CORNERS))
+	$(call rfchar_sim,im3,$(RFCHAR_RUNS),$(LINEARITY_CORNERS))
+	$(PYTHON) -m lna.linearity record --runs $(RFCHAR_RUNS) --corners "$(LINEARITY_CORNERS)" \
+		--csv doc/linearity.csv --png doc/linearity.png --command "make linearity"
+
+psrr: $(VENV)/ok
+	$(call rfchar_sim,psrr,$(RFCHAR_RUNS),$(PSRR_CORNERS))
+	$(PYTHON) -m lna.rfchar psrr --runs $(RFCHAR_RUNS) --corners "$(PSRR_CORNERS)" \
+		--csv doc/psrr.csv --command "make psrr"
+
+padcap: $(VENV)/ok
+	$(call rfchar_sim,padcap,$(RFCHAR_RUNS),$(PADCAP_CORNERS))
+	$(PYTHON) -m lna.rfchar padcap --runs $(RFCHAR_RUNS) --corners "$(PADCAP_CORNERS)" \
+		--csv doc/padcap.csv --command "make padcap"
+
+# the .s2p files stay in build/touchstone and are not committed
+touchstone: $(VENV)/ok
+	$(call rfchar_sim,touchstone,$(TOUCHSTONE_RUNS),$(TOUCHSTONE_CORNERS))
+	$(PYTHON) -m lna.touchstone --runs $(TOUCHSTONE_RUNS) --corners "$(TOUCHSTONE_CORNERS)" \
+		--out $(TOUCHSTONE_RUNS) --command "make touchstone"

@@ -768,6 +768,10 @@ def linearity(record, psrr, sweep):
         "",
         *table(["Corner", "Frequency", "VDD to RFOUT (dB)"], rejection, [30, 30, 40]),
         *notes(psrr),
+        "At 1 MHz the gate is held to VSS through Cc and the shunt inductor, because Rg and Cc hand it over from REF "
+        "near 270 kHz, while the PMOS sources move with VDD. The main stage then amplifies ripple on VDD as it "
+        "amplifies its input, so the IP leaves the filtering of its supply to the integrator.",
+        "",
         *sweeps(sweep),
     ]
 
@@ -843,6 +847,9 @@ def integration(padcap, corners):
     lines += [
         "RFOUT drives the mixer input as specified, 100 fF of cap_cmim to VSS and 2 kohm of rppd through 2 pF of "
         "cap_cmim, at a DC level of VDD/2 held by the bias loop. Nothing but the mixer may load RFOUT.",
+        "",
+        "VDD must be a filtered supply, because ripple on VDD at 1 MHz reaches RFOUT with gain (Linearity and "
+        "supply rejection).",
         "",
         "``make touchstone`` writes the two-port S-parameters of every corner (port 1 RFIN, port 2 RFOUT). They are "
         "build outputs and are not kept in doc/. Each file states its reference impedances and loads in its comment "

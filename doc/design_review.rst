@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 11
      - A model bench that instantiates lna_array by name simulates its schematic once only lna_core is listed; a lone unit with its well held at VDD - 0.4 V misses the well's shift over the corners (0.10 V at sf_cold, 0.58 V at fs_hot), about 1 dB through gm_p.
      - serious
-     - Every bench instantiates lna_core and probes only its ports and top-level nets. The array bench takes the unit's gm and gds from lone kit devices biased at the core's REF and NW, and the rest from the core's ports. The model takes the core's two-port y-parameters with the loop closed.
-     - Every bench of ``signoff/nerveless_lna.toml`` on the extracted core. The model and row ``model_gain`` are not built yet and stand on ``signoff/pending``.
+     - Every bench instantiates lna_core and probes only its ports and top-level nets. The array bench takes the unit's gm and gds from lone kit devices biased at the core's REF and NW, and the rest from the core's ports. The model (``lna/model.py``) takes the core's two-port y-parameters and output noise current between G and RFOUT from the twoport bench, which instantiates the extracted lna_core with the loop closed at each corner. The model bench simulates every block bench and the whole circuit through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and refuses a deck that includes any cell file but the top level.
+     - Every bench of ``signoff/nerveless_lna.toml`` on the extracted core. Row ``model_gain``: the model is within 0.04 dB of the rf bench at every corner, and within 0.04 dB at the 60 points of ``make sweep``.
    * - 12
      - ss transistors with bcs passives: about 90 of the 104 fF gate side is MOS, which the ss card thickens while the cap_cmim shrink, so the match moves with both; a crossing configuration in signoff/ would be swept into CI, where its rows without benches fail.
      - serious

@@ -57,11 +57,47 @@ Every figure below is from the extracted core with the match, coupling and divid
 | loop margin at the deep end of the well range (wellrange) | at least 55 deg | | fs_hot only | 86 deg |
 | loop margin at the shallow end of the well range (wellrange) | at least 55 deg | | sf_cold only | 90 deg |
 
-Of the stretch figures at tt, the S11 of -16.6 dB (at most -10 dB) is met and the noise figure of 5.08 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md`): over 300 samples (`make mismatch`) it reads 75.6 mV. The loaded Q of the match is 3.75 at tt and 3.84 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 91 fF at tt (array bench, c_gate_ff), main stage with its Miller part and the gate shunt. The core alone holds its output within 1.0 mV of VDD/2 at tt (row core_dc_error of `signoff/lna_core.toml`). The model and its agreement row are not built yet; `signoff/pending` lists them with their reasons.
+Of the stretch figures at tt, the S11 of -16.6 dB (at most -10 dB) is met and the noise figure of 5.08 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md`): over 300 samples (`make mismatch`) it reads 75.6 mV. The loaded Q of the match is 3.75 at tt and 3.84 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 91 fF at tt (array bench, c_gate_ff), main stage with its Miller part and the gate shunt. The core alone holds its output within 1.0 mV of VDD/2 at tt (row core_dc_error of `signoff/lna_core.toml`). The model agrees with the transistors within 0.04 dB of gain at every corner (row model_gain, below).
 
 At the crossings of the corners (`make crossings`, `doc/crossings.rst`), every figure of the rf, noise, dcout, loop and startup benches holds on the extracted core; the closest is an S11 of -7.2 dB at ss transistors with bcs passives.
 
 The power bench reads 366 uA from the supply at tt: 360 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.08 nA of n-well junction current through the CTRL to NW join (extracted core). Inside the core, `make split` (a `--schematic` run of the schematic core) gives 198 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone rhigh of about 300 kohm reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
+
+### Model
+
+`lna/model.py` predicts gain, noise figure and output DC error at 2.44 GHz. The signal path is a nodal analysis of five nodes (RFIN, M, G, REF, RFOUT) fed by the 50 ohm port. The match enters as C1 with its series loss, the shunt inductor with its loss and the plate loads, the coupling as Cc, Rg and its plate loads, the divider and the mixer load as shunt admittances, and the core as its two-port y-parameters between G and RFOUT. Every passive branch adds the thermal noise of its own conductance, 4kT Re(y), at the corner temperature, and the core adds its short-circuit output noise current. The noise figure is taken against the source at 290 K. The DC error is the signed sum of the error budget's systematic parts (`lna/budget.py`) plus the gate current's drop across Rg times the main stage's gain (`doc/notes/model-gate-offset.md`).
+
+Its parameters are simulated at each corner by the model bench (`python3 -m lna.model`, a command bench of `signoff/nerveless_lna.toml` over the cells lna_match, lna_coupling, lna_core and lna_divider), through the header and netlist that signoff gives it, so the core is the extracted one:
+
+| Bench | Gives the model |
+|---|---|
+| twoport | y-parameters and output noise current of lna_core with its top-level wire loads, loop closed, REF at ac ground |
+| passives | C1, L and its loss, Cc, Rg (at 2.44 GHz and 1 kHz), the plate loads, the divider and the mixer load |
+| array | the budget's systematic parts, A0 and the DC current into G |
+
+The same bench runs the rf, noise and dcout decks at that corner and prints the model against them. Figures from `signoff sim signoff/nerveless_lna.toml model` at the five corners on the extracted core:
+
+| Corner | Model gain | rf bench | Error | Model NF | noise bench | Model DC error | dcout bench |
+|---|---|---|---|---|---|---|---|
+| tt | 15.50 dB | 15.50 dB | 0.0003 dB | 5.03 dB | 5.08 dB | 1.26 mV | 1.26 mV |
+| ss_cold | 11.36 dB | 11.37 dB | 0.002 dB | 5.70 dB | 5.68 dB | 1.23 mV | 1.23 mV |
+| ff_hot | 17.08 dB | 17.06 dB | 0.012 dB | 5.70 dB | 5.83 dB | 2.07 mV | 2.07 mV |
+| sf_cold | 13.51 dB | 13.54 dB | 0.030 dB | 5.27 dB | 5.33 dB | 2.41 mV | 2.41 mV |
+| fs_hot | 16.17 dB | 16.14 dB | 0.036 dB | 5.48 dB | 5.53 dB | 1.28 mV | 1.31 mV |
+
+At tt the model splits the added output noise, relative to that of the source, into 1.18 from the core, 0.80 from the match (almost all the inductor's loss), 0.19 from the mixer load's resistor and 0.006 from the coupling. The model's noise figure lies within 0.13 dB of the noise bench's. The model carries the core's noise as its short-circuit output current alone, so any noise that the core puts into G, and its correlation with the output noise, is left out; the difference has not been traced further.
+
+`make sweep` runs the model bench at 1.14, 1.2 and 1.26 V and at 0, 27, 55 and 85 C at each process corner with its passives, 60 points with the block parameters taken at each, and writes `doc/sweep.csv` and `doc/sweep.png`. All 60 points meet the specification's limits: the model's gain runs from 11.2 dB (ss_cold, 1.14 V, 85 C) to 18.5 dB, its noise figure from 4.3 dB to 6.7 dB (ss_cold, 1.14 V, 85 C), its DC error from 1.0 mV to 5.0 mV (sf_cold, 1.14 V, 85 C), and it stays within 0.04 dB of the rf bench's gain at every point (run of 2026-12-23, 4 min 28 s with two simulations at a time).
+
+![model sweep](doc/sweep.png)
+
+### Linearity, supply rejection and integration
+
+From tone transients on the extracted core (`make linearity`, two runs a corner of `runs/rfchar.toml`), the input 1 dB compression point is -11.8 dBm at tt, -14.0 dBm at ff_hot and -5.2 dBm at ss_cold, and the IIP3 is -1.6, -3.6 and -3.4 dBm, with IM3 slopes of 2.97 to 3.04. At ss_cold the gain rises by 0.7 dB before it compresses, so its compression point sits only 1.8 dB below its IIP3. The tone decks use trapezoidal integration on a fixed step, because the project's gear method read the gain 0.17 dB low at 32 steps a period and a step that follows the two-tone envelope put numerical sidebands on the IM3 frequencies.
+
+A small signal on VDD reaches RFOUT with +16.4 dB at 1 MHz and -4.4 dB at 2.44 GHz (`make psrr`, tt). At 1 MHz the gate is held to VSS by Cc and the shunt inductor while the PMOS sources move with VDD, so the IP needs a filtered supply. ESD protection at RFIN belongs to the pad ring: the match absorbs 477 fF of shunt capacitance at RFIN before the worst in-band S11 reaches -6 dB at ff_hot, its worst corner (`make padcap`). The datasheet, `doc/datasheet.rst`, carries these records with the mismatch, loop-off and well-junction figures.
+
+![linearity](doc/linearity.png)
 
 ### Well control range
 
@@ -94,15 +130,26 @@ The core is drawn from the kit's PCells by `layout/core.py`, which places the ar
 ## Use
 
 ```
-make sim        # the whole LNA at the typical corner, every bench, printing its figures
-make layout     # build/gds/lna_core.gds from layout/core.py
-make test       # pytest, make layout, then signoff run on every configuration in signoff/, then signoff/pending
-make crossings  # the benches at the corner crossings, written to doc/crossings.rst
-make mismatch   # dcout at tt with 300 fixed-seed samples
-make split      # supply current of each branch inside the core, on the schematic core
+make sim         # the whole LNA at the typical corner, every bench, printing its figures
+make layout      # build/gds/lna_core.gds from layout/core.py
+make test        # pytest, make layout, then signoff run on every configuration in signoff/, then signoff/pending
+make crossings   # the benches at the corner crossings, written to doc/crossings.rst
+make mismatch    # dcout at tt with 300 fixed-seed samples; make mismatch-record then writes doc/mismatch.csv
+make split       # supply current of each branch inside the core, on the schematic core
+make sweep       # the model bench over supply and temperature at each process corner, to doc/sweep.csv
+make loopoff     # output level and sigma with NW held at a fixed forward bias, to doc/loopoff.csv and doc/mismatch.csv
+make junction    # well range, junction current and the parasitic PNP estimate, to doc/junction.csv
+make linearity   # input P1dB and IIP3 at tt, ss_cold and ff_hot, to doc/linearity.csv
+make psrr        # VDD to RFOUT at 1 MHz and 2.44 GHz, to doc/psrr.csv
+make padcap      # shunt capacitance at RFIN that the match absorbs before S11 reaches -6 dB, to doc/padcap.csv
+make touchstone  # two-port S-parameters of every corner, build/touchstone/*.s2p
+make curves      # noise figure from 2.30 to 2.60 GHz at every corner, for make plots
+make datasheet   # doc/datasheet.rst from the runs of make test and the records in doc/
 ```
 
-`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma. `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`). `make plots` redraws the curves and the layout picture. `make layout` needs a Python with the klayout module: the venv's (from `requirements.txt`), or another one given as `LAYOUT_PYTHON`.
+These targets, apart from test, run outside CI. Each record in doc/ names its generator, its command and its date in its first lines, and keeps failed or missed points as rows.
+
+`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma. `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`). `make plots` redraws the curves (after `make curves`) and the layout picture. `make layout` needs a Python with the klayout module: the venv's (from `requirements.txt`), or another one given as `LAYOUT_PYTHON`.
 
 ## Sign-off
 
@@ -110,8 +157,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 ## Measurement code and packages
 
-The RF figures come from `lna/post.py`, run as each bench's post step on the raw file that its deck writes. `lna/raw.py` reads ngspice raw files, `lna/rf.py` computes gain, S11 (with scikit-rf), noise figure and tone fits, and `lna/worst.py` picks a worst corner. The Python packages are numpy, scipy, scikit-rf, matplotlib, klayout and pytest, pinned in `requirements.txt` and installed into `.venv` by `make venv`. spicelib was evaluated for raw files and is not used, because on ngspice 45 output it reads a truncated trailing plot without an error.
+The RF figures come from `lna/post.py`, run as each bench's post step on the raw file that its deck writes. `lna/raw.py` reads ngspice raw files, `lna/rf.py` computes gain, S11 (with scikit-rf), noise figure and tone fits, and `lna/worst.py` picks a worst corner. `lna/model.py` is the model, `lna/sweep.py` collects its sweep, `lna/mismatch.py` and `lna/bias.py` collect the bias records, `lna/linearity.py` fits the tone transients, `lna/rfchar.py` collects the supply-rejection and pad-capacitance runs, and `lna/touchstone.py` writes the S-parameters. The Python packages are numpy, scipy, scikit-rf, matplotlib, klayout and pytest, pinned in `requirements.txt` and installed into `.venv` by `make venv`. spicelib was evaluated for raw files and is not used, because on ngspice 45 output it reads a truncated trailing plot without an error.
 
 ## Documents
 
-`doc/design_review.rst` keeps the review findings with their fixes and the runs that cover them. `doc/crossings.rst` is the generated record of the corner crossings. `doc/notes/` holds a note on each design failure met so far, and one on the drawn core and its extraction.
+`doc/datasheet.rst` is the IP's datasheet, generated by `doc/datasheet.py` (`make datasheet`). `doc/design_review.rst` keeps the review findings with their fixes and the runs that cover them. `doc/crossings.rst` is the generated record of the corner crossings. `doc/notes/` holds a note on each design failure met so far, and one on the drawn core and its extraction.
