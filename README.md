@@ -110,7 +110,7 @@ The loop holds the replica at VDD/2 by moving the well below VDD. The usable ran
 | fs_hot, 85 C | 0.577 V | 505 nA | 0.142 V | 0.632 V | 95 / 86 deg |
 | ff_hot, 85 C | 0.376 V | 6.0 nA | 0.106 V | 0.631 V | 94 / 92 deg |
 
-At 85 C the deepest forward bias in operation is the idle point at fs_hot, 0.577 V with 505 nA of junction current, 55 mV short of the deep end. The parasitic vertical PNP of a forward-biased PMOS is not in the kit's MOS model, so its current is not in these figures.
+At 85 C the deepest forward bias in operation is the idle point at fs_hot, 0.577 V with 505 nA of junction current, 55 mV short of the deep end. The parasitic vertical PNP of a forward-biased PMOS is not in the kit's MOS model, so its current is not in these figures. An estimate from the kit's pnpMPA model, scaled to the 8.76 um2 of p+ source on VDD in the array's well (`make junction`, `doc/junction.csv`), puts its substrate current at 350 nA at the fs_hot idle point and 2.0 uA at the deep end at 85 C. It flows from VDD to the substrate and does not load the error amplifier's sink.
 
 ### Layout and area
 
