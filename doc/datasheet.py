@@ -703,6 +703,10 @@ def mismatch(record, loopoff, corners):
     if sigma_on is not None and sigma_off is not None:
         lines += [f"At tt the output DC sigma is {fmt(sigma_on)} mV with the loop on ({on[0]['samples']} samples) "
                   f"and {fmt(sigma_off)} mV with NW held ({off[0]['samples']} samples).", ""]
+        if sigma_on > sigma_off:
+            lines += ["The loop therefore buys the process and temperature corners, not the mismatch: with the loop "
+                      "on, the replica's own offset reaches the output through the well as well as the main stage's, "
+                      f"so the sigma is {fmt(sigma_on / sigma_off, 2)} times that with NW held.", ""]
     return lines
 
 
