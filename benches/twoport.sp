@@ -57,7 +57,7 @@ alter @vout[acmag] = 0
 noise v(rfout) vg lin 1 2.44e9 2.44e9
 let out_noise_v2 = onoise_spectrum^2
 print out_noise_v2
-let term_ohm = 1k
+let term_ohm = @rterm[resistance]
 print term_ohm
 .endc
 .end

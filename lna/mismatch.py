@@ -141,8 +141,8 @@ def rows_of(case, run, bench, corner, samples, figures, parts=(), status=None):
     rows = []
     for name, series in values.items():
         low, mean, high, sigma = spread(series)
-        rows.append({"case": case, "figure": name, "samples": len(series), "min": f"{low:.4g}",
-                     "mean": f"{mean:.4g}", "max": f"{high:.4g}", "sigma": f"{sigma:.4g}",
+        rows.append({"case": case, "figure": name, "samples": len(series), "min": f"{low:.5g}",
+                     "mean": f"{mean:.5g}", "max": f"{high:.5g}", "sigma": f"{sigma:.5g}",
                      "unit": unit_of(name), "netlist": netlist, "run": shown, "note": ""})
     return rows, ""
 

@@ -93,7 +93,7 @@ At tt the model splits the added output noise, relative to that of the source, i
 
 ### Linearity, supply rejection and integration
 
-From tone transients on the extracted core (`make linearity`, two runs a corner of `runs/rfchar.toml`), the input 1 dB compression point is -11.8 dBm at tt, -14.0 dBm at ff_hot and -5.2 dBm at ss_cold, and the IIP3 is -1.6, -3.6 and -3.4 dBm, with IM3 slopes of 2.97 to 3.04. At ss_cold the gain rises by 0.7 dB before it compresses, so its compression point sits only 1.8 dB below its IIP3. The tone decks use trapezoidal integration on a fixed step, because the project's gear method read the gain 0.17 dB low at 32 steps a period and a step that follows the two-tone envelope put numerical sidebands on the IM3 frequencies.
+From tone transients on the extracted core (`make linearity`, two runs a corner of `runs/rfchar.toml`), the input 1 dB compression point is -11.8 dBm at tt, -14.0 dBm at ff_hot and -5.2 dBm at ss_cold, and the IIP3 is -1.6, -3.6 and -3.4 dBm, with IM3 slopes of 2.97 to 3.04. At ss_cold the gain rises by 0.7 dB before it compresses, so its compression point sits only 1.8 dB below its IIP3. The tone decks use trapezoidal integration on a fixed step, because in trial runs while the decks were set up (recorded in their comments) the project's gear method read the gain 0.17 dB low at 32 steps a period, and a step that followed the two-tone envelope put numerical sidebands on the IM3 frequencies.
 
 A small signal on VDD reaches RFOUT with +16.4 dB at 1 MHz and -4.4 dB at 2.44 GHz (`make psrr`, tt). At 1 MHz the gate is held to VSS by Cc and the shunt inductor while the PMOS sources move with VDD, so the IP needs a filtered supply. ESD protection at RFIN belongs to the pad ring: the match absorbs 477 fF of shunt capacitance at RFIN before the worst in-band S11 reaches -6 dB at ff_hot, its worst corner (`make padcap`). The datasheet, `doc/datasheet.rst`, carries these records with the mismatch, loop-off and well-junction figures.
 
