@@ -3,13 +3,20 @@
 .include cells/nerveless_lna.sp
 
 * core with its own loop and divider; the main gate is driven from REF for A0
-xcore g ref out outr sense nw nw ibias vdd 0 lna_core
-xdivider vdd ref 0 lna_divider
+xcore g ref out outr sense nw nw ibias bias_en fast_en bias_off vdd 0 lna_core
+xdivider vdd ref bias_off 0 lna_divider
 vg g ref dc 0 ac 1
 vinj sense outr dc 0 ac 0
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
+
+* sequencer lines, awake: BIAS_EN high at the logic supply and FAST_EN low, each through a
+* logic cell's output resistance
+vbias_en bias_en_drive 0 {dvdd}
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * mixer input load
 xcl out 0 cap_cmim w=8.1u l=8.1u

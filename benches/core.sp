@@ -3,11 +3,18 @@
 .include cells/nerveless_lna.sp
 
 * both gates on the divider, loop joins made here as at the top level
-xcore ref ref rfout outr outr nw nw ibias vdd 0 lna_core
-xdivider vdd ref 0 lna_divider
+xcore ref ref rfout outr outr nw nw ibias bias_en fast_en bias_off vdd 0 lna_core
+xdivider vdd ref bias_off 0 lna_divider
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias pwl(0 0 1u 1u)
+
+* sequencer lines, awake from power-up: BIAS_EN rises with the logic supply and FAST_EN stays
+* low, each through a logic cell's output resistance
+vbias_en bias_en_drive 0 pwl(0 0 1u {dvdd})
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * mixer input load
 xcl rfout 0 cap_cmim w=8.1u l=8.1u

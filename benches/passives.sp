@@ -12,8 +12,10 @@ vc1 cm 0 dc 0 ac 0
 vc2 cg 0 dc {vdd/2} ac 0
 vc3 cr 0 dc {vdd/2} ac 0
 
-xdivider dvdd dref 0 lna_divider
-vd1 dvdd 0 dc {vdd}
+xdivider dsupply dref bias_off 0 lna_divider
+* header gate low, as when awake
+vd3 bias_off 0 0
+vd1 dsupply 0 dc {vdd}
 vd2 dref 0 dc {vdd/2} ac 0
 
 * mixer input load

@@ -2,10 +2,17 @@
 
 .include cells/nerveless_lna.sp
 
-xdut rfin rfout vdd 0 ibias nerveless_lna
+xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
+
+* sequencer lines, awake: BIAS_EN high at the logic supply and FAST_EN low, each through a
+* logic cell's output resistance
+vbias_en bias_en_drive 0 {dvdd}
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * 50 ohm port
 vemf emf 0 dc 0 ac 1

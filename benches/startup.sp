@@ -2,10 +2,17 @@
 
 .include cells/nerveless_lna.sp
 
-xdut rfin rfout vdd 0 ibias nerveless_lna
+xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias pwl(0 0 1u 1u)
+
+* sequencer lines, awake from power-up: BIAS_EN rises with the logic supply and FAST_EN stays
+* low, each through a logic cell's output resistance
+vbias_en bias_en_drive 0 pwl(0 0 1u {dvdd})
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * quiet 50 ohm port
 vemf emf 0 0

@@ -2,11 +2,18 @@
 
 .include cells/nerveless_lna.sp
 
-xdut rfin rfout vdd 0 ibias nerveless_lna
+xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
 
 * supply and bench bias ramp together over 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 ibias vdd ibias pwl(0 0 1u 1u)
+
+* sequencer lines, awake from power-up: BIAS_EN rises with the logic supply and FAST_EN stays
+* low, each through a logic cell's output resistance
+vbias_en bias_en_drive 0 pwl(0 0 1u {dvdd})
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * 50 ohm port; -40 dBm available is 6.325 mV peak of EMF
 * the tone starts at 16 us, after the bias has settled

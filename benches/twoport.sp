@@ -3,12 +3,19 @@
 .include cells/nerveless_lna.sp
 
 * the core joined as in nerveless_lna, with the top-level wire loads and REF from the divider
-xcore g ref rfout outr outr nw nw ibias vdd 0 lna_core
+xcore g ref rfout outr outr nw nw ibias bias_en fast_en bias_off vdd 0 lna_core
 xwires g ref rfout nw 0 lna_wires
-xdivider vdd ref 0 lna_divider
+xdivider vdd ref bias_off 0 lna_divider
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
+
+* sequencer lines, awake: BIAS_EN high at the logic supply and FAST_EN low, each through a
+* logic cell's output resistance
+vbias_en bias_en_drive 0 {dvdd}
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * REF is held at ac ground, so the two-port is that of G and RFOUT alone
 cref ref 0 1

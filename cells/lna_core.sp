@@ -2,8 +2,9 @@
 
 .include lna_array.sp
 .include lna_erramp.sp
+.include lna_receiver.sp
 
-.subckt lna_core G REF RFOUT OUTR SENSE CTRL NW IBIAS VDD VSS
+.subckt lna_core G REF RFOUT OUTR SENSE CTRL NW IBIAS BIAS_EN FAST_EN BIAS_OFF VDD VSS
 
 xarray G REF RFOUT OUTR NW VDD VSS lna_array
 
@@ -14,5 +15,15 @@ xarray G REF RFOUT OUTR NW VDD VSS lna_array
 xcg VSS G VSS VSS sg13_lv_nmos w=9u l=0.3u ng=5
 
 * OUTR and SENSE, CTRL and NW are joined one level up, so a probe can break or read them
-xerramp REF SENSE CTRL IBIAS VDD VSS lna_erramp
+xerramp REF SENSE CTRL IBIAS bias_on BIAS_OFF VDD VSS lna_erramp
+
+* power-down and fast-charge enables; BIAS_OFF also gates the divider's header
+xbias_en BIAS_EN BIAS_OFF bias_on VDD VSS lna_receiver
+xfast_en FAST_EN fast_off fast_on VDD VSS lna_receiver
+
+* bypass across Rg while REF and G charge together: a transmission gate, because both sit near
+* mid-rail; 27 kohm at ss_cold (hand run) against about 400 kohm of Rg, so G follows REF within
+* 60 ns, and small so the charge it leaves on G when it opens stays a few fC
+xbn G fast_on REF VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xbp G fast_off REF VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends lna_core

@@ -1,6 +1,6 @@
 * lna_erramp: 5T OTA and Miller-compensated common-source stage driving the shared n-well
 
-.subckt lna_erramp REF SENSE CTRL IBIAS VDD VSS
+.subckt lna_erramp REF SENSE CTRL IBIAS BIAS_ON BIAS_OFF VDD VSS
 
 * bias diode for the 1 uA bench current
 xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -41,5 +41,13 @@ xrz nz CTRL VSS rppd w=0.5u l=22.8u
 * well decoupling to VDD, 1 pF against 5 fF of main drain-to-well capacitance (ac run at tt), keeps the
 * RF swing off the body; it is most of the well pole, which sits above the 3 MHz crossover
 xcw CTRL VDD cap_cmim w=26u l=26u
+
+* power-down: the mirror line to VSS turns tail and sink off, the first stage output to VDD
+* turns the second stage off, and CTRL to VDD leaves the well without forward bias; each
+* carries leakage alone, so minimum width, and the first-stage switch long because its
+* leakage into x when awake acts as an input offset
+xsi IBIAS BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsx x BIAS_ON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+xsc CTRL BIAS_ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 .ends lna_erramp

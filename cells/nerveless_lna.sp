@@ -20,10 +20,10 @@ xw3 REF VSS cparasitic c=4f
 xw4 NW VSS cparasitic c=15f
 .ends lna_wires
 
-.subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS
+.subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS BIAS_EN FAST_EN
 xmatch RFIN M VSS lna_match
 xcoupling M G REF VSS lna_coupling
-xcore G REF RFOUT OUTR OUTR NW NW IBIAS VDD VSS lna_core
+xcore G REF RFOUT OUTR OUTR NW NW IBIAS BIAS_EN FAST_EN BIAS_OFF VDD VSS lna_core
 xwires G REF RFOUT NW VSS lna_wires
-xdivider VDD REF VSS lna_divider
+xdivider VDD REF BIAS_OFF VSS lna_divider
 .ends nerveless_lna

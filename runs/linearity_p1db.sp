@@ -2,12 +2,19 @@
 
 .include cells/nerveless_lna.sp
 
-xdut rfin rfout vdd 0 ibias nerveless_lna
+xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
 
 * the transient starts from the operating point, which is the state the tran bench's
 * power-up settles to (rfout, nw and g agree within 0.1 mV at 16 us), so no power-up is run
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
+
+* sequencer lines, awake: BIAS_EN high at the logic supply and FAST_EN low, each through a
+* logic cell's output resistance
+vbias_en bias_en_drive 0 {dvdd}
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * 60 periods a level: 20 settling, then 40 fitted
 .param f1=2.44e9

@@ -5,13 +5,20 @@
 * the blocks of nerveless_lna, with CTRL on its own node and NW held by vhold
 xmatch rfin m 0 lna_match
 xcoupling m g ref 0 lna_coupling
-xcore g ref rfout outr outr ctrl nw ibias vdd 0 lna_core
+xcore g ref rfout outr outr ctrl nw ibias bias_en fast_en bias_off vdd 0 lna_core
 xwires g ref rfout nw 0 lna_wires
-xdivider vdd ref 0 lna_divider
+xdivider vdd ref bias_off 0 lna_divider
 vhold vdd nw {forward_bias_held_v}
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
+
+* sequencer lines, awake: BIAS_EN high at the logic supply and FAST_EN low, each through a
+* logic cell's output resistance
+vbias_en bias_en_drive 0 {dvdd}
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * quiet 50 ohm port
 vemf emf 0 0

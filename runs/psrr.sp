@@ -2,11 +2,18 @@
 
 .include cells/nerveless_lna.sp
 
-xdut rfin rfout vdd 0 ibias nerveless_lna
+xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
 
 * the small signal rides on the supply, and IBIAS is sourced from VDD as in the benches
 vdd vdd 0 dc {vdd} ac 1
 ibias vdd ibias 1u
+
+* sequencer lines, awake: BIAS_EN high at the logic supply and FAST_EN low, each through a
+* logic cell's output resistance
+vbias_en bias_en_drive 0 {dvdd}
+rbias_en bias_en_drive bias_en 2k
+vfast_en fast_en_drive 0 0
+rfast_en fast_en_drive fast_en 2k
 
 * quiet 50 ohm port
 vemf emf 0 0

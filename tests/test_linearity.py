@@ -43,7 +43,7 @@ def cubic_deck(bench):
     text = DECKS[bench].read_text()
     # ngspice solves the cubic's output only to vntol (1 uV), the size of the -40 dBm products
     edits = [
-        (r"(?m)^\.include cells/nerveless_lna\.sp$", ".param vdd=1.2\n.options reltol=1e-7 vntol=1e-12"),
+        (r"(?m)^\.include cells/nerveless_lna\.sp$", ".param vdd=1.2 dvdd=1.2\n.options reltol=1e-7 vntol=1e-12"),
         (r"(?m)^xdut .*$", f"rin rfin 0 50\nbcubic rfout 0 v = {A1}*v(rfin) - {A3}*v(rfin)*v(rfin)*v(rfin)\n"
                            "rout rfout 0 1k\nribias ibias 0 1k"),
         (r"(?m)^x(cl|cs|rl) .*$", ""),

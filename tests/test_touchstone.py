@@ -12,14 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "runs" / "touchstone.sp"
 
 # 100 ohm in series from port 1, then 50 ohm shunt at port 2: A = 3, B = 100, C = 0.02, D = 1
-LADDER = ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS\nrs RFIN RFOUT 100\nrp RFOUT VSS 50\n"
+LADDER = ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS BIAS_EN FAST_EN\nrs RFIN RFOUT 100\nrp RFOUT VSS 50\n"
 LADDER_S = [[3 / 7, 2 / 7], [2 / 7, -1 / 7]]
 
 # matched input, output 4 v(RFIN) behind 50 ohm, so b2 = 2 a1 and nothing comes back
-AMPLIFIER = ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS\nrin RFIN VSS 50\ne1 x VSS RFIN VSS 4\nrout x RFOUT 50\n"
+AMPLIFIER = ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS BIAS_EN FAST_EN\nrin RFIN VSS 50\ne1 x VSS RFIN VSS 4\nrout x RFOUT 50\n"
 AMPLIFIER_S = [[0, 0], [2, 0]]
 
-BIAS = "rv VDD VSS 1k\nrb IBIAS VSS 1k\n.ends\n"
+BIAS = "rv VDD VSS 1k\nrb IBIAS VSS 1k\nren BIAS_EN VSS 1k\nrfe FAST_EN VSS 1k\n.ends\n"
 
 
 def excitation(network_s, a1, a2, z0=50.0):
@@ -31,7 +31,7 @@ def excitation(network_s, a1, a2, z0=50.0):
 
 
 def run_deck(folder, subcircuit):
-    text, count = re.subn(r"(?m)^\.include cells/nerveless_lna\.sp$", ".param vdd=1.2\n" + subcircuit + BIAS,
+    text, count = re.subn(r"(?m)^\.include cells/nerveless_lna\.sp$", ".param vdd=1.2 dvdd=1.2\n" + subcircuit + BIAS,
                           DECK.read_text())
     assert count == 1, "deck edit did not apply"
     (folder / "touchstone.sp").write_text(text)
@@ -102,7 +102,7 @@ def test_missing_raw_fails_the_corner(tmp_path, capsys):
 
 def run_bench(folder, bench, subcircuit):
     text = (ROOT / "runs" / f"{bench}.sp").read_text()
-    edits = [(r"(?m)^\.include cells/nerveless_lna\.sp$", ".param vdd=1.2\n" + subcircuit + BIAS),
+    edits = [(r"(?m)^\.include cells/nerveless_lna\.sp$", ".param vdd=1.2 dvdd=1.2\n" + subcircuit + BIAS),
              (r"(?m)^x(cl|cs|rl) .*$", "")]
     for pattern, replacement in edits:
         text, count = re.subn(pattern, replacement, text)
@@ -115,7 +115,7 @@ def run_bench(folder, bench, subcircuit):
 
 def test_pad_cap_of_a_100_ohm_load(tmp_path):
     # |S11| of 100 ohm parallel C reaches -6 dB when 5000*w*C = 64.9, first at the upper band edge
-    run_bench(tmp_path, "padcap", ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS\nrin RFIN VSS 100\nrout RFOUT VSS 1k\n")
+    run_bench(tmp_path, "padcap", ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS BIAS_EN FAST_EN\nrin RFIN VSS 100\nrout RFOUT VSS 1k\n")
     capacitances, worst = rfchar.s11_sweep(tmp_path)
     assert worst[0] == pytest.approx(-9.54, abs=0.01)
     x = np.sqrt((10 ** (-6 / 10) * 22500 - 2500) / (1 - 10 ** (-6 / 10)))
@@ -133,7 +133,7 @@ def test_pad_cap_bounds():
 
 
 def test_padcap_count_mismatch_fails(tmp_path):
-    run_bench(tmp_path, "padcap", ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS\nrin RFIN VSS 100\nrout RFOUT VSS 1k\n")
+    run_bench(tmp_path, "padcap", ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS BIAS_EN FAST_EN\nrin RFIN VSS 100\nrout RFOUT VSS 1k\n")
     settings = tmp_path / "padcap.txt"
     settings.write_text("".join(settings.read_text().splitlines(keepends=True)[:-1]))
     with pytest.raises(ValueError, match="ac plots"):
@@ -141,7 +141,7 @@ def test_padcap_count_mismatch_fails(tmp_path):
 
 
 def test_supply_gain_of_a_divider(tmp_path):
-    divider = ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS\nrin RFIN VSS 50\nrt VDD RFOUT 1k\nrb2 RFOUT VSS 3k\n"
+    divider = ".subckt nerveless_lna RFIN RFOUT VDD VSS IBIAS BIAS_EN FAST_EN\nrin RFIN VSS 50\nrt VDD RFOUT 1k\nrb2 RFOUT VSS 3k\n"
     values = rfchar.psrr_db(run_bench(tmp_path, "psrr", divider))
     assert values == pytest.approx({1e6: 20 * np.log10(0.75), 2.44e9: 20 * np.log10(0.75)}, abs=1e-6)
     (tmp_path / "psrr.raw").unlink()

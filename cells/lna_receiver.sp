@@ -1,0 +1,14 @@
+* lna_receiver: enable line from the sequencer, regenerated on VDD in both polarities
+
+.subckt lna_receiver EN OFF ON VDD VSS
+
+* pull-down, so an unpowered or floating line reads as power-down; long and narrow, 2 uA from a
+* driven line at the worst corner (hand run, ss_cold to ff_hot)
+xpd EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+
+* two inverters on VDD: every switch gate sees full VDD whatever the sequencer's supply is
+xn1 OFF EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp1 OFF EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xn2 ON OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp2 ON OFF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends lna_receiver
