@@ -2,7 +2,7 @@
 
 from collections import namedtuple
 
-from kit import layer, pcell, place, rect
+from kit import layer, pcell, place, poly_contact, rect, stack
 
 Device = namedtuple("Device", "strips gates bottom top")
 
@@ -248,6 +248,38 @@ def draw(layout):
     via(cell, parts, "Metal2", "TopMetal1", 37.0, d1_bar, 3, 3, vt1_columns=2, vt1_rows=2)
     rect(cell, "TopMetal1", 37.0, d1_bar - 1.05, plate[0] + 1.0, d1_bar + 1.05)
 
+    # power-down: xsi at the end of the IBIAS line, xsx and xsc in the well beside x and CTRL;
+    # the gates come in on metal4 from the left edge
+    si = mos(cell, parts, "nmos", 0.5, 0.13, 1, 35.4, 3.2)
+    strip(cell, si, 0, 1.0, si.bottom)
+    via(cell, parts, "Metal1", "Metal3", si.strips[0], 0.8, 2, 2)
+    strip(cell, si, 1, si.top, ibias_y + 0.13)
+    rect(cell, "Metal1", m7.gates[-1][1] - 0.1, ibias_y - 0.13, si.strips[1] + 0.08, ibias_y + 0.13)
+    rect(cell, "GatPoly", si.gates[0][0], 2.35, si.gates[0][1], si.bottom)
+    rect(cell, "GatPoly", si.gates[0][0], 2.35, 36.75, 2.65)
+    poly_contact(cell, 36.6, 2.5)
+    stack(cell, "Metal1", "Metal4", 36.6, 2.5)
+    rect(cell, "Metal4", 0, 11.8, 36.8, 12.2)
+    rect(cell, "Metal4", 36.4, 2.3, 36.8, 12.2)
+
+    sx = mos(cell, parts, "pmos", 0.5, 0.5, 1, 35.3, 15.2)
+    sc = mos(cell, parts, "pmos", 1, 0.13, 1, 37.0, 15.2)
+    rect(cell, "NWell", 33.9, 14.29, 38.6, 18.74)
+    strip(cell, sx, 0, d1_bar - 0.12, sx.bottom)
+    via(cell, parts, "Metal1", "Metal2", sx.strips[0], d1_bar)
+    via(cell, parts, "Metal1", "Metal2", sc.strips[1], 15.6)
+    m2_track(cell, CTRL_X, sc.strips[1] + 0.15, 15.6)
+    strip(cell, sx, 1, sx.top, 17.6)
+    strip(cell, sc, 0, sc.top, 17.6)
+    rect(cell, "Metal1", 33.4, 17.53, sc.strips[0] + 0.08, 18.47)
+    rect(cell, "pSD", 36.5, 14.9, 37.0, 16.0)
+    rect(cell, "GatPoly", sx.gates[0][0], sx.top, sx.gates[0][1], 16.68)
+    rect(cell, "GatPoly", sx.gates[0][0], 16.38, 38.3, 16.68)
+    poly_contact(cell, 38.15, 16.53)
+    stack(cell, "Metal1", "Metal4", 38.15, 16.53)
+    rect(cell, "Metal4", 0, 12.6, 38.35, 13.0)
+    rect(cell, "Metal4", 37.95, 12.6, 38.35, 16.73)
+
     ports = {
         "VSS": ("Metal3", (0, 0, width, 1.6)),
         "IBIAS": ("Metal3", (0, ibias_y - 0.31, 1.35, ibias_y + 0.31)),
@@ -255,5 +287,7 @@ def draw(layout):
         "REF": ("Metal3", (0, 10.3, REF_X + 0.15, 10.9)),
         "VDD": ("Metal3", (0, 17.6, 2.0, 18.4)),
         "CTRL": ("Metal3", (0, 19.0, 2.0, 19.6)),
+        "BIAS_OFF": ("Metal4", (0, 11.8, 1.0, 12.2)),
+        "BIAS_ON": ("Metal4", (0, 12.6, 1.0, 13.0)),
     }
     return cell, ports

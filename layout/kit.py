@@ -70,3 +70,22 @@ def label(cell, metal, text, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LAYERS[metal])).insert(box)
     cell.shapes(layout.layer(*PIN[metal])).insert(box)
     cell.shapes(layout.layer(*TEXT[metal])).insert(db.Text(text, db.Trans(box.center().to_v())))
+
+
+def poly_contact(cell, x, y):
+    """Gate contact on a 0.3 um poly pad centred at (x, y), for gates too short to take one."""
+    rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, "Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
+def stack(cell, bottom, top, x, y):
+    """Single via stack with its inner metals padded to their minimum area."""
+    via = cell.layout().create_cell("via_stack", "SG13_dev", {
+        "b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
+    place(cell, via, x, y)
+    for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        rect(cell, metal, x - 0.15, y - 0.3, x + 0.15, y + 0.3)
