@@ -5,15 +5,15 @@ export MPLBACKEND := Agg
 
 CONFIG := signoff/nerveless_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := tran rf noise power dcout loop startup
+TT_BENCHES := tran rf noise power dcout loop startup sleep wake
 
 # a python with the klayout module: the venv's, else set LAYOUT_PYTHON (for example to $$PYTHON_EXE)
 LAYOUT_PYTHON ?= $(PYTHON)
 
 .PHONY: sim budget plots split layout test pytest signoff venv clean
 
-# every bench runs, and the target fails afterwards if any row was missed
-sim: $(VENV)/ok
+# every bench runs on the extracted core, and the target fails afterwards if any row was missed
+sim: $(VENV)/ok layout
 	@status=0; \
 	for bench in $(TT_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
@@ -66,8 +66,8 @@ clean:
 	rm -rf build spec
 
 CROSSINGS := runs/crossings.toml
-CROSSING_BENCHES := rf noise dcout loop startup
-CROSSING_CORNERS := ss_hot_low ff_cold_high ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := rf noise dcout loop startup sleep wake
+CROSSING_CORNERS := ss_hot_low ff_cold_high ff_hot_low ss_bcs ff_wcs sf_cold_high sf_hot_low fs_cold_low fs_cold_high
 CROSSING_RUNS := build/crossings
 CROSSING_DOC := doc/crossings.rst
 
@@ -85,9 +85,25 @@ crossings: $(VENV)/ok layout
 	$(PYTHON) -m lna.crossings $(CROSSINGS) --runs $(CROSSING_RUNS) --out $(CROSSING_DOC) \
 		--benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 
-# output DC sigma over 300 fixed-seed samples at tt, one simulation at a time
+# output DC sigma over 300 fixed-seed samples at tt, one simulation at a time, then gain and noise
+# figure over the same seeds at tt and ss_cold (the lowest gain), as in section IV of "Replica-Based
+# Automatic Bias Circuit for a Low-Voltage LNA"; each of these four runs into build/mismatch/BENCH.CORNER
+# with .rc, .log and .seconds beside it, and a failed run or a missed row (dc_sigma) fails the target at the end
 mismatch: $(VENV)/ok layout
-	signoff sim $(CONFIG) dcout --corner tt --samples 300 -j 1
+	@status=0; \
+	signoff sim $(CONFIG) dcout --corner tt --samples $(MISMATCH_SAMPLES) -j 1 || status=1; \
+	mkdir -p $(MISMATCH_RUNS); \
+	for pair in $(MISMATCH_FIGURES); do \
+		bench=$${pair%%:*}; \
+		for corner in $(MISMATCH_CORNERS); do \
+			run=$(MISMATCH_RUNS)/$$bench.$$corner; rm -rf $$run; start=$$(date +%s); \
+			{ signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 --out $$run; \
+				echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+			echo $$(( $$(date +%s) - start )) > $$run.seconds; \
+			[ "$$(cat $$run.rc)" = 0 ] || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 BIAS := runs/bias.toml
 BIAS_RUNS := build/bias
@@ -97,6 +113,10 @@ MISMATCH_RUN ?= build/signoff/nerveless_lna.sim.dcout
 MISMATCH_SAMPLES := 300
 LOOPOFF_SAMPLES := 300
 MISMATCH_PARTS := replica_mv divider_mv replica_to_main_mv
+MISMATCH_RUNS := build/mismatch
+MISMATCH_RECORD := doc/mismatch.csv
+MISMATCH_FIGURES := rf:gain_db noise:nf_db
+MISMATCH_CORNERS := tt ss_cold
 
 .PHONY: mismatch-record loopoff junction
 
@@ -106,11 +126,25 @@ bias_sim = start=$$(date +%s); \
 	echo $$? > $(BIAS_RUNS)/$(1).rc; \
 	echo "$(1): exit status $$(cat $(BIAS_RUNS)/$(1).rc), $$(( $$(date +%s) - start )) s" | tee $(BIAS_RUNS)/$(1).time
 
-# records the run of make mismatch, or of the same command in MISMATCH_RUN
+# records the runs of make mismatch, or a dcout run of the same command in MISMATCH_RUN; the gain and
+# noise figure of each sample are printed by the post step, so they are read from its post.log
 mismatch-record: $(VENV)/ok
-	$(PYTHON) -m lna.mismatch $(MISMATCH_RUN) --bench dcout --corner tt --samples $(MISMATCH_SAMPLES) \
+	@status=0; \
+	$(PYTHON) -m lna.mismatch $(MISMATCH_RUN) --out $(MISMATCH_RECORD) --bench dcout --corner tt --samples $(MISMATCH_SAMPLES) \
 		--case loop_on --figures vout_off_mv --parts $(MISMATCH_PARTS) --command "make mismatch-record" \
-		--about "dcout bench with the loop closed, settled transient at tt, fixed seeds 1 to $(MISMATCH_SAMPLES)"
+		--about "dcout bench with the loop closed, settled transient at tt, fixed seeds 1 to $(MISMATCH_SAMPLES)" \
+		|| status=1; \
+	for pair in $(MISMATCH_FIGURES); do \
+		bench=$${pair%%:*}; figure=$${pair##*:}; \
+		for corner in $(MISMATCH_CORNERS); do \
+			run=$(MISMATCH_RUNS)/$$bench.$$corner; \
+			$(PYTHON) -m lna.mismatch $$run --out $(MISMATCH_RECORD) --status $$run.rc --log post.log --bench $$bench --corner $$corner \
+				--samples $(MISMATCH_SAMPLES) --case $${bench}_$$corner --figures $$figure --command "make mismatch-record" \
+				--about "$$bench bench at $$corner, $$figure from its post step, fixed seeds 1 to $(MISMATCH_SAMPLES)" \
+				|| status=1; \
+		done; \
+	done; \
+	exit $$status
 
 # the held drop is read from a closed-loop op at tt, then kept at every corner
 loopoff: $(VENV)/ok
@@ -224,6 +258,29 @@ padcap: $(VENV)/ok
 	$(call rfchar_sim,padcap,$(RFCHAR_RUNS),$(PADCAP_CORNERS))
 	$(PYTHON) -m lna.rfchar padcap --runs $(RFCHAR_RUNS) --corners "$(PADCAP_CORNERS)" \
 		--csv doc/padcap.csv --command "make padcap"
+
+RATING_RUNS := build/rating
+RATING_CORNERS := tt ss_cold ff_hot fs_hot
+RATING_GRID := $(shell seq -30 2 10)
+# the extracted core; RATING_CORE=--schematic runs the schematic one
+RATING_CORE ?=
+
+.PHONY: rating
+
+# every power of the grid awake and asleep, one signoff sim a corner into build/rating/rating.CORNER
+# with .rc, .log and .seconds beside it; the record is written before a failed run fails the target
+rating: $(VENV)/ok
+	@mkdir -p $(RATING_RUNS); \
+	for corner in $(RATING_CORNERS); do \
+		run=$(RATING_RUNS)/rating.$$corner; rm -rf $$run; start=$$(date +%s); \
+		{ signoff sim $(RFCHAR) rating --corner $$corner $(RATING_CORE) --samples 0 -j 2 --out $$run \
+			--at asleep=0,1 --at pin_dbm=$(subst $(space),$(comma),$(strip $(RATING_GRID))); \
+			echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+		echo $$(( $$(date +%s) - start )) > $$run.seconds; \
+		echo "rating.$$corner: exit status $$(cat $$run.rc), $$(cat $$run.seconds) s"; \
+	done; \
+	$(PYTHON) -m lna.rating --runs $(RATING_RUNS) --corners "$(RATING_CORNERS)" --grid "$(RATING_GRID)" \
+		--csv doc/rating.csv --command "make rating"
 
 # the .s2p files stay in build/touchstone and are not committed
 touchstone: $(VENV)/ok

@@ -22,8 +22,10 @@ xbias_en BIAS_EN BIAS_OFF bias_on VDD VSS lna_receiver
 xfast_en FAST_EN fast_off fast_on VDD VSS lna_receiver
 
 * bypass across Rg while REF and G charge together: a transmission gate, because both sit near
-* mid-rail; 27 kohm at ss_cold (hand run) against about 400 kohm of Rg, so G follows REF within
-* 60 ns, and small so the charge it leaves on G when it opens stays a few fC
+* mid-rail; 27 kohm at ss_cold (switches run of runs/bias.toml) against about 400 kohm of Rg, so
+* G follows REF within 60 ns, and small so the charge it leaves on G when it opens stays a few fC
+* its nmos drain on G forward-biases when G swings below VSS, which only a tone well above the
+* input rating reaches
 xbn G fast_on REF VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xbp G fast_off REF VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends lna_core

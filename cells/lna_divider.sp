@@ -6,8 +6,8 @@
 xrt top REF VSS rppd w=1u l=460u
 xrb REF VSS VSS rppd w=1u l=460u
 
-* header, off in power-down so REF and the gates fall to VSS; 200 ohm at ss_cold (hand run,
-* 1 mV across), under the 0.1 % of the ratio that moves REF by 0.6 mV
+* header, off in power-down so REF and the gates fall to VSS; 201 ohm at ss_cold (switches run
+* of runs/bias.toml), under the 0.1 % of the ratio that moves REF by 0.6 mV
 xhd top BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 
 * decoupling: 60 kohm source into 2 pF, 0.12 us

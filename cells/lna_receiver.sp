@@ -2,8 +2,8 @@
 
 .subckt lna_receiver EN OFF ON VDD VSS
 
-* pull-down, so an unpowered or floating line reads as power-down; long and narrow, 2 uA from a
-* driven line at the worst corner (hand run, ss_cold to ff_hot)
+* pull-down, so an unpowered or floating line reads as power-down; long and narrow, at most
+* 2.4 uA from a driven line (ff_hot, switches run of runs/bias.toml)
 xpd EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 * two inverters on VDD: every switch gate sees full VDD whatever the sequencer's supply is

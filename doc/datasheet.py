@@ -10,7 +10,7 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from lna.worst import pick_worst
@@ -45,7 +45,27 @@ RECORDS = {
     "junction": ["corner", "temp_c", "idle_forward_bias_v", "idle_junction_current_na", "deep_forward_bias_v",
                  "deep_junction_current_na", "shallow_forward_bias_v", "pnp_substrate_current_na_idle",
                  "pnp_substrate_current_na_deep", "netlist", "run"],
+    "rating": ["corner", "state", "pin_max_dbm", "limiting_pair", "pin_below_dbm", "vmax_below_v", "pin_above_dbm",
+               "vmax_above_v", "netlist", "run"],
 }
+
+# gain and noise figure over the mismatch seeds: case, figure and corner
+SPREAD_CASES = [
+    ("rf_tt", "gain_db", "tt"),
+    ("rf_ss_cold", "gain_db", "ss_cold"),
+    ("noise_tt", "nf_db", "tt"),
+    ("noise_ss_cold", "nf_db", "ss_cold"),
+]
+SPREAD_LABELS = {"gain_db": "gain at 2.44 GHz", "nf_db": "noise figure at 2.44 GHz"}
+PAPER = "\"Replica-Based Automatic Bias Circuit for a Low-Voltage LNA\""
+
+# power-down: rows of the specification and the figures read from the bench logs
+SLEEP, WAKE, POWER = "sleep", "wake", "power"
+SLEEP_ROWS = ("sleep_current_tt", "sleep_current")
+WAKE_ROWS = ("wake_time", "wake_junction", "wake_function")
+SLEEP_LEVELS = ("ref_mv", "gate_mv", "nw_below_vdd_mv", "rfout_below_vdd_mv")
+CLOCK_HZ = 32e6
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 META_KEYS = ("generator", "command", "date", "netlist")
 GOOD_STATUS = {"", "ok", "met", "pass", "passed", "done"}
 REASON_COLUMNS = ("status", "note", "reason", "error")
@@ -72,6 +92,10 @@ PINS = [
     ("VDD", "supply", "supply of every block"),
     ("VSS", "ground", "ground, and the substrate ring of the core"),
     ("IBIAS", "input", "bias current, sourced from VDD into an NMOS diode"),
+    ("BIAS_EN", "input", "enable from the sequencer, active high, with a pull-down inside the core. High turns the "
+     "bias, the loop and the divider on, low puts the IP to sleep"),
+    ("FAST_EN", "input", "fast-charge enable from the sequencer, active high, with a pull-down inside the core. High "
+     "closes the bypass across Rg"),
 ]
 
 
@@ -266,13 +290,18 @@ def check_netlists(run, config):
             raise DatasheetError(f"{folder}: {cell} was simulated from its schematic, not its layout")
 
 
-def row_values(config, values, path):
-    """{row name: {corner: Value}} of every row of the configuration, each at all of its corners."""
+def row_values(config, values, path, pending=frozenset()):
+    """{row name: {corner: Value}} of every row of the configuration, each at all of its corners.
+
+    A row on signoff/pending that the run did not measure at any corner is kept with no values."""
     known = {corner["name"] for corner in config.corners}
     found = {}
     for row in config.rows:
         found[row.name] = {}
-        for corner in row_corners(config, row):
+        corners = row_corners(config, row)
+        if f"{config.name}:spec:{row.name}" in pending and not any((row.name, corner) in values for corner in corners):
+            continue
+        for corner in corners:
             if corner not in known:
                 raise DatasheetError(f"{config.path}: row {row.name} names an unknown corner {corner}")
             value = values.get((row.name, corner))
@@ -301,25 +330,65 @@ def log_figures(path, names):
     return figures
 
 
-def bench_figures(run, config, bench, names):
-    """{corner: {name: value}} printed by a bench of the sign-off run, each name at every corner."""
+def corner_figures(run, config, bench, corner, names):
+    """{name: value} printed by a bench of the sign-off run at one corner, every name present."""
     entry = config.benches.get(bench)
     if entry is None:
         raise DatasheetError(f"{config.path} has no bench {bench}")
     logs = ["command.log"] if "command" in entry else ["run.log", "post.log"]
-    found = {}
+    folder = Path(run, "spec", bench, corner)
+    if not (folder / logs[0]).is_file():
+        raise DatasheetError(f"{folder / logs[0]}: no such log")
+    figures = {}
+    for log in logs:
+        if (folder / log).is_file():
+            figures |= log_figures(folder / log, names)
+    if missing := [name for name in names if name not in figures]:
+        raise DatasheetError(f"{folder / logs[0]}: no {', '.join(missing)}")
+    return figures
+
+
+def bench_figures(run, config, bench, names):
+    """{corner: {name: value}} printed by a bench of the sign-off run, each name at every corner."""
+    return {corner["name"]: corner_figures(run, config, bench, corner["name"], names) for corner in config.corners}
+
+
+def spice_value(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"{where}: {text!r} is not a SPICE number")
+    return float(match[1]) * SPICE_SCALE.get(match[2] or "", 1.0)
+
+
+def deck_params(path):
+    """{name: text} of the .param lines of a deck as run; a name set twice to different texts fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such deck")
+    params = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if line.lower().startswith(".param"):
+            for name, text in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
+                if params.setdefault(name.lower(), text) != text:
+                    raise DatasheetError(f"{path}: .param {name} is set to {params[name.lower()]} and to {text}")
+    return params
+
+
+def wake_timing(run, config):
+    """(charge time, tone time) in seconds after BIAS_EN rises, from the wake deck as run at every corner."""
+    found = set()
     for corner in config.corners:
-        folder = Path(run, "spec", bench, corner["name"])
-        if not (folder / logs[0]).is_file():
-            raise DatasheetError(f"{folder / logs[0]}: no such log")
-        figures = {}
-        for log in logs:
-            if (folder / log).is_file():
-                figures |= log_figures(folder / log, names)
-        if missing := [name for name in names if name not in figures]:
-            raise DatasheetError(f"{folder / logs[0]}: no {', '.join(missing)}")
-        found[corner["name"]] = figures
-    return found
+        path = Path(run, "spec", WAKE, corner["name"], "run.sp")
+        params = deck_params(path)
+        if "tcharge" not in params or "ttone" not in params:
+            raise DatasheetError(f"{path}: no .param tcharge or ttone")
+        tone = re.fullmatch(r"\{\s*ten\s*\+\s*([^}\s]+)\s*\}", params["ttone"])
+        if not tone:
+            raise DatasheetError(f"{path}: ttone is {params['ttone']}, not {{ten+time}}")
+        found.add((spice_value(params["tcharge"], f"{path} (tcharge)"), spice_value(tone[1], f"{path} (ttone)")))
+    if len(found) != 1:
+        raise DatasheetError(f"{Path(run, 'spec', WAKE)}: the decks differ in tcharge or ttone between corners")
+    return found.pop()
 
 
 def worst_of(row, values):
@@ -586,9 +655,12 @@ def electrical(root, config, core_config, found, core_found, model, sources):
     corners = [corner["name"] for corner in config.corners]
     pending = pending_keys(root)
 
-    body, misses = [], []
+    body, misses, unmeasured = [], [], []
     for owner, values, default in ((config, found, main_source), (core_config, core_found, core_source)):
         for row in owner.rows:
+            if not values[row.name]:
+                unmeasured.append(f"``{row.name}`` ({escape(row.about)})")
+                continue
             source = model_source if row.figure.startswith(f"{MODEL}.") else default
             shown = {}
             for corner, value in values[row.name].items():
@@ -630,6 +702,9 @@ def electrical(root, config, core_config, found, core_found, model, sources):
         lines += [misses[0], ""]
     elif misses:
         lines += [*(f"- {miss}" for miss in misses), ""]
+    if unmeasured:
+        lines += ["These rows were not measured in this run and stand on ``signoff/pending``:", "",
+                  *(f"- {row}" for row in unmeasured), ""]
 
     lines += [
         *heading("Model against transistors", "-"),
@@ -644,11 +719,234 @@ def electrical(root, config, core_config, found, core_found, model, sources):
     return lines
 
 
+def judged(value, rows):
+    """A figure as a table cell, marked when any of the rows that judge it misses."""
+    text = fmt(value)
+    return f"**{text} missed**" if any(not row.meets(value) for row in rows) else text
+
+
+def limit_text(config, rows):
+    return ", ".join(row.limit + (f" at {words(row_corners(config, row))}" if row.corners else "") for row in rows)
+
+
+def power_down(run, config, found, sources):
+    rows = {row.name: row for row in config.rows}
+    if missing := [name for name in (*SLEEP_ROWS, *WAKE_ROWS) if name not in rows]:
+        raise DatasheetError(f"{config.path}: no row {', '.join(missing)}")
+    ibias_on = bench_figures(run, config, SLEEP, ["vdd_ibias_na"])
+    levels = bench_figures(run, config, SLEEP, list(SLEEP_LEVELS))
+    enable = corner_figures(run, config, POWER, "tt", ["enable_ua"])["enable_ua"]
+    charge, tone = wake_timing(run, config)
+    cycles = charge * CLOCK_HZ
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise DatasheetError(f"{Path(run, 'spec', WAKE)}: tcharge of {charge:g} s is not a whole number of "
+                             f"{frequency(CLOCK_HZ)} cycles")
+    source = sources.key(config.netlist, f"signoff run {config.path}")
+
+    corners = [corner["name"] for corner in config.corners]
+    for name in (SLEEP_ROWS[-1], *WAKE_ROWS):
+        if missing := [corner for corner in corners if corner not in found[name]]:
+            raise DatasheetError(f"{run}: row {name} has no value at {', '.join(missing)}")
+
+    # the sleep current at tt is judged by both sleep rows
+    body = []
+    for corner in corners:
+        sleeping = [rows[name] for name in SLEEP_ROWS if corner in found[name]]
+        body.append([corner, judged(found[SLEEP_ROWS[-1]][corner].value, sleeping),
+                     fmt(ibias_on[corner]["vdd_ibias_na"]),
+                     *(judged(found[name][corner].value, [rows[name]]) for name in WAKE_ROWS), source])
+    body.append(["Row", ", ".join(f"``{name}``" for name in SLEEP_ROWS), "sleep bench log (``vdd_ibias_na``)",
+                 *(f"``{name}``" for name in WAKE_ROWS), ""])
+    body.append(["Limit", limit_text(config, [rows[name] for name in SLEEP_ROWS]), "-",
+                 *(limit_text(config, [rows[name]]) for name in WAKE_ROWS), ""])
+
+    tt_sleep = found[SLEEP_ROWS[-1]].get("tt")
+    ground = max(max(figures["ref_mv"], figures["gate_mv"]) for figures in levels.values())
+    supply = max(max(figures["nw_below_vdd_mv"], figures["rfout_below_vdd_mv"]) for figures in levels.values())
+    lines = [
+        *heading("Power-down", "="),
+        "BIAS_EN and FAST_EN come from the wake-up sequencer. BIAS_EN low puts the IP to sleep, and FAST_EN "
+        "shortens the charging of REF and G when it wakes.",
+        "",
+        *table(["State", "BIAS_EN", "FAST_EN", "Condition"], [
+            ["asleep", "low", "low", "bias, loop and divider off"],
+            ["charging", "high", "high", "bypass across Rg closed while REF and G charge from the divider"],
+            ["on", "high", "low", "bypass open, the loop holds RFOUT at VDD/2"],
+        ], [14, 12, 12, 62]),
+        "Asleep, the receiver of BIAS_EN in the core drives three switches in the error amplifier and the "
+        "header of the divider:",
+        "",
+        *table(["Node", "Asleep", "Effect"], [
+            ["IBIAS (mirror line)", "VSS", "the tail of the OTA and the sink of the second stage are off"],
+            ["first-stage output", "VDD", "the second stage is off"],
+            ["CTRL", "VDD", "NW sits at VDD with no forward bias, so neither the p+ to n-well junctions nor the "
+                            "parasitic PNP conduct"],
+            ["divider header", "off", "its gate is on BIAS_OFF, the regenerated level of the receiver, and REF "
+                                      "and G fall to VSS"],
+            ["RFOUT", "VDD", "held through the PMOS of the main stage, whose gate is at VSS"],
+        ], [22, 10, 68]),
+        f"In the sleep bench, REF and G settle within {fmt(ground)} mV of VSS and NW and RFOUT within "
+        f"{fmt(supply)} mV of VDD at every corner.",
+        "",
+        *heading("Sleep current and wake-up", "-"),
+        f"Every figure is from the {config.netlist}, ``signoff run {config.path}`` (source {source}) in {run}. "
+        "The current with IBIAS left on is printed by the sleep bench into its log. The bench's bias source then "
+        "still draws its 1 uA from VDD and sinks it to VSS through the switch on the mirror line.",
+        "",
+        *table(["Corner", "VDD current asleep, IBIAS off (nA)", "VDD current asleep, IBIAS on (nA)",
+                "Wake-up time (us)", "Largest current through the CTRL to NW join while waking (uA)",
+                "Gain of the tone after the wake-up (dB)", "Source"], body, [10, 16, 16, 14, 18, 16, 10]),
+    ]
+    if tt_sleep is not None:
+        lines += [f"The bias source should be switched off with BIAS_EN, because at tt it adds "
+                  f"{fmt(ibias_on['tt']['vdd_ibias_na'] - tt_sleep.value)} nA to the sleep current.", ""]
+
+    lines += [
+        *heading("Wake-up sequence", "-"),
+        f"The wake bench drives the sequence below, its times read from the deck as run in {run}. Time zero is "
+        "the rise of BIAS_EN, and the wake-up time runs from it until RFOUT stays within 5 mV of its final value.",
+        "",
+        *table(["Time (us)", "Event"], [
+            ["0", "BIAS_EN and FAST_EN rise together, the bypass across Rg closes and REF and G charge from the "
+                  "divider"],
+            [fmt(charge * 1e6), f"FAST_EN falls after {round(cycles)} cycles of the sequencer's "
+                                f"{frequency(CLOCK_HZ)} clock, which covers the divider's 8.1 time constants at "
+                                "ss_cold (2.45 us) with margin"],
+            [fmt(tone * 1e6), "the tone of row ``wake_function`` starts"],
+        ], [16, 84]),
+        *heading("Sequencer interface", "-"),
+        "Nothing in the IP senses VDD. BIAS_EN (EN of the sequencer) may therefore be asserted only while VDD is "
+        "within its operating range, and must be dropped before VDD is removed.",
+        "",
+        f"While the IP is awake, the pull-down on BIAS_EN draws {fmt(enable)} uA from the sequencer's supply at tt "
+        f"(power bench, ``enable_ua``, source {source}). This current is not part of the VDD figures.",
+        "",
+    ]
+    return lines
+
+
+def pair_text(pair, where):
+    nets = pair.split("_")
+    if len(nets) != 2 or not all(nets):
+        raise DatasheetError(f"{where}: {pair!r} is not a pair of nets")
+    return f"{nets[0].upper()} to {nets[1].upper()}"
+
+
+def input_rating(record):
+    rated = next((match for note in record.notes
+                  if (match := re.match(r"rated voltage:\s*(\S+)\s*V\b", note, re.IGNORECASE))), None)
+    if rated is None:
+        raise DatasheetError(f"{record.path}: no comment line on the rated voltage")
+    rated = number(rated[1], f"{record.path} (rated voltage)")
+
+    corners, ratings, failed = [], {"awake": {}, "asleep": {}}, []
+    for entry in record.rows:
+        where = f"{record.path}:{entry['line']}"
+        if entry["state"] not in ratings:
+            raise DatasheetError(f"{where}: state {entry['state']!r} is neither awake nor asleep")
+        if entry["corner"] in ratings[entry["state"]]:
+            raise DatasheetError(f"{where}: a second {entry['state']} row for {entry['corner']}")
+        if entry["corner"] not in corners:
+            corners.append(entry["corner"])
+        text = entry["pin_max_dbm"]
+        if text.lower().startswith("failed"):
+            failed.append((entry["corner"], entry["state"]))
+            ratings[entry["state"]][entry["corner"]] = (None, escape(text))
+        else:
+            ratings[entry["state"]][entry["corner"]] = (number(text, f"{where} (pin_max_dbm)"),
+                                                        pair_text(entry["limiting_pair"], where))
+    body = []
+    for corner in corners:
+        shown = []
+        for state in ratings:
+            value, text = ratings[state].get(corner, (None, "no row"))
+            shown += [fmt(value), text] if value is not None else [f"**no value** ({text})", "-"]
+        body.append([corner, *shown])
+
+    least = {}
+    for state, values in ratings.items():
+        measured = {corner: value for corner, (value, _) in values.items() if value is not None}
+        if not measured:
+            raise DatasheetError(f"{record.path}: no {state} rating at any corner")
+        least[state] = pick_worst(measured, "min")
+    both = [corner for corner in corners if all(ratings[state].get(corner, (None,))[0] is not None for state in ratings)]
+    awake_lower = [corner for corner in both if ratings["awake"][corner][0] < ratings["asleep"][corner][0]]
+
+    corner, asleep = least["asleep"]
+    lines = [
+        *heading("Input power rating", "="),
+        f"The rating is the largest available power at RFIN for which no lv MOS device sees more than "
+        f"{fmt(rated)} V across any two of its terminals. The limiting pair is that of the top-level nets with the "
+        f"largest voltage at the grid point just above the rating. The figures are from {record.origin}.",
+        "",
+        *table(["Corner", "Awake (dBm)", "Limiting pair, awake", "Asleep (dBm)", "Limiting pair, asleep"], body,
+               [16, 20, 22, 20, 22]),
+        *notes(replace(record, notes=[note for note in record.notes if not note.lower().startswith("worst ")])),
+        f"Over the corners of the record, the input must stay below {fmt(least['awake'][1])} dBm while the IP is "
+        f"awake ({least['awake'][0]}) and below {fmt(asleep)} dBm while it sleeps ({corner}).",
+        "",
+    ]
+    if failed:
+        lines += [f"The rating run gave no value {words([f'{state} at {corner}' for corner, state in failed])}.", ""]
+    if awake_lower:
+        lines += [f"At {words(awake_lower)} the awake rating is the lower one.", ""]
+    else:
+        lines += ["Asleep is the worse state. G then sits at VSS, so the gates of the PMOS see VDD plus the swing "
+                  "of the input.", ""]
+    lines += [f"A shared antenna pin sees the transmitter while the LNA sleeps, so the radio must keep the "
+              f"transmitter's leakage into RFIN below {fmt(asleep)} dBm.", ""]
+    return lines
+
+
+def failed_case(entry):
+    note = entry.get("note", "")
+    return note if note.lower().startswith("failed") else ""
+
+
+def spread_cells(record, entry, columns):
+    """The figures of a mismatch row, or a failed run with its reason in their place."""
+    if reason := failed_case(entry):
+        reason = reason.partition(":")[2].strip() or reason
+        return [f"**failed** ({escape(reason)})", *["-"] * (len(columns) - 1)]
+    return cells(entry, [field_value(record, entry, column) for column in columns])
+
+
+def spread(record):
+    """Gain and noise figure over the mismatch seeds at tt and ss_cold, every case required."""
+    found, body = {}, []
+    for case, figure, corner in SPREAD_CASES:
+        entries = [entry for entry in record.rows if entry["case"] == case]
+        if not entries:
+            continue
+        if len(entries) > 1 or entries[0]["figure"].rpartition(".")[2] != figure:
+            raise DatasheetError(f"{record.path}:{entries[0]['line']}: case {case} needs exactly one row of {figure}")
+        entry = found[case] = entries[0]
+        body.append([corner, SPREAD_LABELS[figure], entry["samples"] or "-",
+                     *spread_cells(record, entry, ("mean", "sigma", "min", "max")), entry["unit"] or "-",
+                     f"``{entry['run']}``" if entry["run"] else "-"])
+    if missing := [case for case, *_ in SPREAD_CASES if case not in found]:
+        raise DatasheetError(f"{record.path}: no row for case {', '.join(missing)} (make mismatch, then "
+                             "make mismatch-record)")
+    netlist = "; ".join(dict.fromkeys(entry["netlist"] for entry in found.values() if entry["netlist"]))
+    return [
+        *heading("Gain and noise figure", "-"),
+        "The spread of gain and noise figure over the same fixed seeds at tt and at ss_cold, the corner of least "
+        f"gain, as the Monte Carlo section of {PAPER} gives it for gain. The figures are from ``make mismatch`` "
+        f"on the {escape(netlist or record.meta['netlist'])}, each from the run named in its row.",
+        "",
+        *table(["Corner", "Figure", "Samples", "Mean", "Sigma", "Min", "Max", "Unit", "Run"], body,
+               [10, 20, 8, 8, 8, 8, 8, 6, 24]),
+    ]
+
+
 def mismatch(record, loopoff, corners):
+    cases = {case for case, *_ in SPREAD_CASES}
     body = []
     for entry in record.rows:
-        values = [field_value(record, entry, column) for column in ("min", "mean", "max", "sigma")]
-        body.append([escape(entry["case"]), f"``{entry['figure']}``", entry["samples"] or "-", *cells(entry, values),
+        if entry["case"] in cases:
+            continue
+        body.append([escape(entry["case"]), f"``{entry['figure']}``", entry["samples"] or "-",
+                     *spread_cells(record, entry, ("min", "mean", "max", "sigma")),
                      entry["unit"] or "-", f"``{entry['run']}``" if entry["run"] else "-"])
 
     # output offset of each case
@@ -658,7 +956,7 @@ def mismatch(record, loopoff, corners):
                 key=lambda entry: -number(entry["samples"] or "0", f"{record.path}:{entry['line']} (samples)"))
     if not off or not on:
         raise DatasheetError(f"{record.path}: needs an output offset row with the loop on and one of case loop_off")
-    sigma_on, sigma_off = (field_value(record, entry, "sigma") for entry in (on[0], off[0]))
+    sigma_on, sigma_off = (None if failed_case(entry) else field_value(record, entry, "sigma") for entry in (on[0], off[0]))
 
     rows = need_corners(loopoff, corners)
     loop_body, level_on, level_off, held = [], {}, {}, set()
@@ -677,6 +975,7 @@ def mismatch(record, loopoff, corners):
         "",
         *table(["Case", "Figure", "Samples", "Min", "Mean", "Max", "Sigma", "Unit", "Run"], body,
                [10, 18, 8, 8, 8, 8, 8, 6, 26]),
+        *spread(record),
         *notes(record),
         *heading("Loop off", "-"),
         "The same circuit with NW held by a source at a fixed forward bias (VDD - NW) in place of the error "
@@ -886,8 +1185,9 @@ def render(root, run, core_run, records, gds, area_table, out):
     for folder, owner in ((run, config), (core_run, core_config)):
         check_netlists(folder, owner)
     values_path, core_path = Path(run, "spec", "values.csv"), Path(core_run, "spec", "values.csv")
-    found = row_values(config, read_values(values_path), values_path)
-    core_found = row_values(core_config, read_values(core_path), core_path)
+    pending = pending_keys(root)
+    found = row_values(config, read_values(values_path), values_path, pending)
+    core_found = row_values(core_config, read_values(core_path), core_path, pending)
     model = bench_figures(run, config, MODEL, [name for name, *_ in MODEL_FIGURES])
     loaded = {name: read_record(records, name) for name in RECORDS}
     corners = [corner["name"] for corner in config.corners]
@@ -898,7 +1198,10 @@ def render(root, run, core_run, records, gds, area_table, out):
     lines = [f".. generated by {GENERATOR} from {inputs} by {COMMAND}; do not edit", ""]
     lines += design(config)
     lines += area(gds, read_area(area_table))
-    lines += electrical(root, config, core_config, found, core_found, model, Sources())
+    sources = Sources()
+    lines += electrical(root, config, core_config, found, core_found, model, sources)
+    lines += power_down(run, config, found, sources)
+    lines += input_rating(loaded["rating"])
     lines += mismatch(loaded["mismatch"], loaded["loopoff"], corners)
     lines += well_range(loaded["junction"])
     lines += linearity(loaded["linearity"], loaded["psrr"], loaded["sweep"])

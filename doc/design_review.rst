@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, and rows 9 to 13 the review of the plan for the drawn core, the crossings and the model. Figures are from the extracted core with the match, coupling and divider as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, and rows 14 to 18 the review of the plan for the power-down and wake-up. Rows 16 to 18, and the READY part of row 15, are covered by the benches of the wake-up sequencer lna_wake, which is not built yet, so they stay open. Figures are from the extracted core with the match, coupling and divider as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The gate shunt is drawn inside the core. The estimates of the wires outside the core (15 fF route to the mixer, 4 fF gate feed, 4 fF REF feed) and of the unextracted well junction (15 fF) sit at the top level in ``lna_wires``. The area is stated as the drawn core plus an estimate of the rest, and figures are marked as extracted core with schematic match, coupling and divider.
      - The README's area table; row ``gain`` on the extracted core with the route estimate (15.5 dB at tt).
+   * - 14
+     - The divider header took the raw active-high BIAS_EN, so the PMOS header conducted in power-down and blocked when awake: in power-down REF and G sat at VDD/2 with NW at VDD and the array drew a few hundred uA.
+     - serious
+     - lna_core regenerates the power-down level on VDD in its BIAS_EN receiver and exports it as BIAS_OFF, which gates the header. The header is 12 um at L = 0.13 um, 201 ohm at ss_cold (``signoff sim runs/bias.toml switches``), under the 0.1 % of the ratio.
+     - Rows ``sleep_current_tt`` and ``sleep_current`` (sleep bench): 11.5 nA at tt, 368 nA at ff_hot, the worst corner. Planted fault ``header_gate_on_enable`` (the header gate wired to BIAS_EN) is caught by ``sleep_current``. Row ``wake_function``: 11.2 dB at ss_cold after the wake-up.
+   * - 15
+     - One fixed count cannot put READY within 1 us of the settled output at every corner, and the wake-up is set by the divider's time constant, not by the loop: ss_cold needs the bypass closed for 8.1 time constants (2.45 us) before A0 times the error left on REF is under 5 mV.
+     - serious
+     - FAST_EN closes a transmission gate across Rg (NMOS 1 um, PMOS 2 um, 27 kohm at ss_cold in the same run), so REF and G charge together, for 3 us (96 cycles at 32 MHz). The gate is small so that the charge it leaves on G when it opens is a few fC. The target is READY at most 5 us after EN and never before the output is within 5 mV.
+     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The largest current through the CTRL to NW join is 0.64 uA (fs_hot). READY comes from lna_wake, not built yet.
+   * - 16
+     - Going to sleep needed clock edges: the radio drops EN and stops its crystal within the synchroniser and state edges, the state stays ON and the part draws 366 uA for the whole sleep.
+     - serious
+     - EN low clears every register of lna_wake asynchronously, and is released through a two-flop synchroniser like RST_N. Waking stays synchronous.
+     - The Icarus case with CLK stopped one cycle after EN falls, every output 0 with no further edge. Open: lna_wake is not built yet.
+   * - 17
+     - READY does not see VDD: at ss_cold, with VDD ramping 3 us after EN, the analog part starts without the bypass (10.0 us) while READY has been 1 since about 2.6 us.
+     - minor
+     - Interface rule: EN may be asserted only while VDD is within its range, and must be dropped before VDD goes. The README and the datasheet state it.
+     - The whole-circuit wake-up case with VDD ramping after EN. Open: lna_wake is not built yet.
+   * - 18
+     - ngspice's d_cosim bridges are ideal and have no DVDD, so the unpowered-sequencer case, the supply ramps in either order and DVDD at 1.14 V against VDD at 1.26 V cannot be run with it.
+     - minor
+     - The logic enters the wake-up bench as the routed gate netlist on the kit's standard-cell SPICE, powered from DVDD through a source impedance. Each receiver in lna_core has a pull-down on its input (0.15 um by 10 um, at most 2.4 uA from a driven line, at ff_hot), so an unpowered sequencer leaves the part asleep.
+     - The whole-circuit wake-up bench at every corner and the DVDD crossings outside CI. Open: lna_wake is not built yet.

@@ -20,7 +20,7 @@ class RunError(Exception):
 
 
 def read_log(path):
-    """{name: [value texts]} from every "name = value" line of an ngspice log."""
+    """{name: [value texts]} from every "name = value" line of a deck's run.log or a post step's post.log."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path} does not exist")
@@ -100,9 +100,9 @@ def spread(values):
     return min(values), statistics.fmean(values), max(values), statistics.stdev(values)
 
 
-def collect(run, bench, corner, samples, figures, parts=()):
+def collect(run, bench, corner, samples, figures, parts=(), log_name="run.log"):
     """{figure: [value of each sample]}; every figure must be in every sample, a part in all or none."""
-    logs = [read_log(folder / "run.log") for folder in sample_folders(run, bench, corner, samples)]
+    logs = [read_log(folder / log_name) for folder in sample_folders(run, bench, corner, samples)]
     values = {}
     for name in [*figures, *parts]:
         printed = sum(name in log for log in logs)
@@ -124,17 +124,20 @@ def check_status(path):
         return
     if code != 0:
         lines = [line.strip() for line in text.splitlines() if line.strip()]
-        raise RunError(f"signoff sim exit status {code}: {lines[-1] if lines else 'nothing printed'}")
+        # signoff ends with its summary, so a line that names the failure is shown ahead of it
+        named = [line for line in lines if re.search(r"failed|error", line, re.IGNORECASE)]
+        shown = named[0] if named else lines[-1] if lines else "nothing printed"
+        raise RunError(f"signoff sim exit status {code}: {shown}")
 
 
-def rows_of(case, run, bench, corner, samples, figures, parts=(), status=None):
+def rows_of(case, run, bench, corner, samples, figures, parts=(), status=None, log_name="run.log"):
     """The rows of one case, and the reason when the run failed (rows then hold no numbers)."""
     shown = str(run)
     try:
         if status:
             check_status(status)
         netlist = netlist_of(run)
-        values = collect(run, bench, corner, samples, figures, parts)
+        values = collect(run, bench, corner, samples, figures, parts, log_name)
     except (RunError, OSError) as error:
         return [{"case": case, "figure": name, "samples": samples, "unit": unit_of(name), "run": shown,
                  "note": f"failed: {error}"} for name in figures], str(error)
@@ -167,11 +170,15 @@ def read_record(path):
 
 def write_record(path, case, rows, command, about, date):
     commands, abouts, kept = read_record(path)
-    kept = [row for row in kept if row.get("case") != case]
     if command not in commands:
         commands.append(command)
     abouts[case] = about
-    everything = kept + rows
+
+    # a case recorded again takes the place of its old rows, so the other cases keep their order
+    old = [index for index, row in enumerate(kept) if row.get("case") == case]
+    at = old[0] if old else len(kept)
+    kept = [row for row in kept if row.get("case") != case]
+    everything = kept[:at] + rows + kept[at:]
     netlists = list(dict.fromkeys(row.get("netlist") for row in everything if row.get("netlist")))
 
     lines = ["# generator: lna/mismatch.py", f"# command: {', '.join(commands)}", f"# date: {date}",
@@ -198,11 +205,13 @@ def main(argv=None):
     parser.add_argument("--command", default="make mismatch-record")
     parser.add_argument("--about", default="", help="how the case was run, kept as a comment line")
     parser.add_argument("--status", help="the file holding the exit status of the run, if one was saved")
+    parser.add_argument("--log", default="run.log",
+                        help="the file of each sample that holds the figures: run.log from the deck, post.log from a post step")
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     args = parser.parse_args(argv)
 
     rows, failure = rows_of(args.case, args.run, args.bench, args.corner, args.samples, args.figures, args.parts,
-                            args.status)
+                            args.status, args.log)
     write_record(args.out, args.case, rows, args.command, args.about, args.date)
     if failure:
         print(f"lna.mismatch: {args.case}: {failure}", file=sys.stderr)

@@ -30,10 +30,13 @@ xcl rfout 0 cap_cmim w=8.1u l=8.1u
 xcs rfout nm cap_cmim w=36.5u l=36.5u
 xrl nm 0 0 rppd w=1u l=7.5u
 
-* the tone starts from the operating point of the state, which is where the power-up of the tran
-* bench and the power-down of the sleep bench settle (g, ref, rfout, outr and nw within 0.1 mV)
-* trapezoidal steps of 6.4 ps (64 a period) as in linearity_p1db; 60 periods, the last 20 kept
-* in rating.raw, so the match and the output have settled to the tone
+* the tone starts from the operating point of the state, which agrees within 0.1 mV on g, ref, rfout,
+* outr and nw with where the power-up of the tran bench and the power-down of the sleep bench settle
+* (hand runs at tt and ff_hot)
+* trapezoidal steps of 6.4 ps (64 a period) as in linearity_p1db; of the 60 periods run, the last 20
+* are kept in rating.raw; a 1 us tone at tt moves the largest terminal voltage by under 10 mV at
+* -4 dBm awake and -14 dBm asleep (hand run), while far above the rating G's mean rises over the
+* 0.63 us of Rg and Cc asleep, so these 25 ns read high there
 * the control section cannot read .param values, so rating.txt repeats the schedule
 .control
 option method=trap

@@ -11,7 +11,6 @@ CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 
-
 def load(name):
     spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
@@ -45,6 +44,12 @@ def inputs(tmp_path):
         folder = run / "spec" / "model" / corner
         folder.mkdir(parents=True)
         shutil.copy(CASES / "runs" / f"model.{corner}.command.log", folder / "command.log")
+        for bench, source, name in (("sleep", f"sleep.{corner}.run.log", "run.log"), ("wake", "wake.run.sp", "run.sp")):
+            folder = run / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / "runs" / source, folder / name)
+    (run / "spec" / "power" / "tt").mkdir(parents=True)
+    shutil.copy(CASES / "runs" / "power.tt.run.log", run / "spec" / "power" / "tt" / "run.log")
     for record in (CASES / "records").iterdir():
         shutil.copy(record, doc / record.name)
     for image in datasheet.IMAGES:
@@ -71,6 +76,21 @@ def table_cells(text, label, after=""):
             break
         cells.append(line[len("     - "):])
     return cells
+
+
+def table_rows(text, heading):
+    """Rows of the first table after a heading, each a list of its cells."""
+    lines = text.splitlines()
+    start = lines.index(heading)
+    rows = []
+    for line in lines[start + 1:]:
+        if line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+        elif rows and not line.strip():
+            break
+    return rows
 
 
 def values_file(tmp_path, lines):
@@ -140,6 +160,135 @@ def test_datasheet_from_the_cases(inputs):
     assert "- ss at 1.14 V, 85 C: missed: gain below 8 dB" in text
     assert "- ff at 1.14 V, 0 C: failed: no convergence" in text
     assert "build/touchstone/nerveless_lna_fs_hot.s2p" in text
+
+
+def test_power_down_from_the_cases(inputs):
+    status, out = generate(inputs)
+    assert status == 0
+    text = out.read_text()
+
+    assert table_cells(text, "   * - BIAS_EN")[0] == "input"
+    assert "pull-down inside the core" in table_cells(text, "   * - FAST_EN")[1]
+    assert text.index("Power-down\n==========") < text.index("Input power rating") < text.index("Mismatch\n")
+    assert table_rows(text, "Power-down")[1:] == [
+        ["asleep", "low", "low", "bias, loop and divider off"],
+        ["charging", "high", "high", "bypass across Rg closed while REF and G charge from the divider"],
+        ["on", "high", "low", "bypass open, the loop holds RFOUT at VDD/2"]]
+
+    # known answer: every corner, the rows that judge it and their limits
+    after = "Sleep current and wake-up"
+    assert table_cells(text, "   * - tt", after) == ["10.0", "1,010", "1.50", "0.600", "15.0", "1"]
+    assert table_cells(text, "   * - ss_cold", after) == ["1.00", "1,001", "1.60", "0.550", "11.0", "1"]
+    assert table_cells(text, "   * - ff_hot", after) == ["400", "1,400", "1.40", "0.580", "17.0", "1"]
+    assert table_cells(text, "   * - sf_cold", after) == ["3.00", "1,003", "2.20", "0.570", "13.0", "1"]
+    assert table_cells(text, "   * - fs_hot", after) == ["**1,200 missed**", "2,200", "1.70", "0.650", "16.0", "1"]
+    assert table_cells(text, "   * - Limit", after) == ["at most 100 at tt, at most 1000", "-", "at most 5",
+                                                       "at most 2.5", "at least 8", ""]
+    assert f"extracted core, schematic match, coupling and divider, ``signoff run signoff/nerveless_lna.toml`` " \
+           f"(source 1) in {inputs / 'run'}" in text
+    assert "at tt it adds 1,000 nA to the sleep current" in text
+    assert "REF and G settle within 5.00 mV of VSS and NW and RFOUT within 0.300 mV of VDD" in text
+
+    # sequence from the deck as run, enable current from the power bench
+    assert table_cells(text, "   * - 3.00", "Wake-up sequence")[0].startswith("FAST_EN falls after 96 cycles of "
+                                                                             "the sequencer's 32 MHz clock")
+    assert table_cells(text, "   * - 6.00", "Wake-up sequence") == ["the tone of row ``wake_function`` starts"]
+    assert "draws 2.50 uA from the sequencer's supply at tt" in text
+
+    # rating
+    assert table_cells(text, "   * - ff_hot", "Input power rating") == ["-5.20", "RFOUT to VDD", "-16.0", "G to VDD"]
+    assert "below -5.50 dBm while the IP is awake (fs_hot) and below -17.0 dBm while it sleeps (fs_hot)" in text
+    assert "Asleep is the worse state." in text
+    assert "worst asleep" not in text
+    assert "leakage into RFIN below -17.0 dBm" in text
+
+    # gain and noise figure over the seeds
+    assert table_cells(text, "   * - ss_cold", "Gain and noise figure") == [
+        "gain at 2.44 GHz", "300", "11.0", "0.400", "10.0", "12.0", "dB", "``build/mismatch/rf.ss_cold``"]
+    assert "Monte Carlo section of \"Replica-Based Automatic Bias Circuit for a Low-Voltage LNA\"" in text
+    assert "from ``make mismatch`` on the extracted core, schematic match, coupling and divider, each from" in text
+    assert "rf_tt" not in "".join(table_cells(text, "   * - Case", "Mismatch"))
+
+    # a pending row with no value in the run
+    assert "- ``logic_bench`` (failures of the sequencer's own bench)" in text
+
+
+def test_wake_deck_without_its_charge_time_fails(inputs, capsys):
+    deck = inputs / "run" / "spec" / "wake" / "ss_cold" / "run.sp"
+    deck.write_text(deck.read_text().replace("tcharge=3u ", ""))
+    status, out = generate(inputs)
+
+    assert status == 1
+    assert not out.exists()
+    assert "ss_cold/run.sp: no .param tcharge or ttone" in capsys.readouterr().err
+
+
+def test_sleep_log_without_the_ibias_current_fails(inputs, capsys):
+    log = inputs / "run" / "spec" / "sleep" / "sf_cold" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("vdd_ibias")))
+    status, _ = generate(inputs)
+
+    assert status == 1
+    assert "run.log: no vdd_ibias_na" in capsys.readouterr().err
+
+
+def test_missing_rating_record_fails(inputs, capsys):
+    (inputs / "doc" / "rating.csv").unlink()
+    status, out = generate(inputs)
+
+    assert status == 1
+    assert not out.exists()
+    assert "rating.csv: no such record" in capsys.readouterr().err
+
+
+def test_rating_record_without_a_column_fails(inputs, capsys):
+    path = inputs / "doc" / "rating.csv"
+    path.write_text(path.read_text().replace(",limiting_pair,", ",pair,"))
+    status, _ = generate(inputs)
+
+    assert status == 1
+    assert "rating.csv: no column limiting_pair" in capsys.readouterr().err
+
+
+def test_failed_rating_point_is_shown_with_its_reason(inputs):
+    path = inputs / "doc" / "rating.csv"
+    path.write_text(path.read_text().replace("ss_cold,asleep,-13.5,g_vdd,-14,1.48,-12,1.57,",
+                                             "ss_cold,asleep,failed: no run folder for -12 dBm,,,,,,"))
+    status, out = generate(inputs)
+    assert status == 0
+
+    text = out.read_text()
+    assert table_cells(text, "   * - ss_cold", "Input power rating")[2:] == [
+        "**no value** (failed: no run folder for -12 dBm)", "-"]
+    assert "The rating run gave no value asleep at ss_cold." in text
+
+
+@pytest.mark.parametrize("figures", [",,,", "5.5,5.6,5.7,0.03"])
+def test_failed_mismatch_case_is_shown_as_failed(inputs, figures):
+    path = inputs / "doc" / "mismatch.csv"
+    lines = path.read_text().splitlines()
+    lines = [line if not line.startswith("noise_ss_cold,") else
+             f"noise_ss_cold,nf_db,300,{figures},dB,,build/mismatch/noise.ss_cold,"
+             "failed: signoff sim exit status 1: sample 17 failed" for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    status, out = generate(inputs)
+    assert status == 0
+
+    rows = table_rows(out.read_text(), "Gain and noise figure")
+    assert rows[4] == ["ss_cold", "noise figure at 2.44 GHz", "300",
+                       "**failed** (signoff sim exit status 1: sample 17 failed)", "-", "-", "-", "dB",
+                       "``build/mismatch/noise.ss_cold``"]
+    assert rows[3][3:7] == ["5.00", "0.0200", "4.90", "5.10"]
+
+
+def test_missing_mismatch_case_fails(inputs, capsys):
+    path = inputs / "doc" / "mismatch.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("rf_ss_cold,")))
+    status, out = generate(inputs)
+
+    assert status == 1
+    assert not out.exists()
+    assert "mismatch.csv: no row for case rf_ss_cold" in capsys.readouterr().err
 
 
 def test_missing_values_file_fails(inputs, capsys):

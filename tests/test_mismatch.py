@@ -173,3 +173,106 @@ def test_forward_biased_emitters_of_the_well():
     assert count == 3
     assert area == pytest.approx(2 * 0.3128 + 0.5)
     assert perimeter == pytest.approx(2 * 2.52 + 3)
+
+
+# gain and noise figure come from the post step of each sample
+
+CASES = LOG.parent
+
+# mean 15.5, sample sigma sqrt(2.5 / 3) = 0.9129
+GAINS = [15.0, 16.0, 14.5, 16.5]
+
+
+def make_post_run(folder, bench, corner, values):
+    (folder / "netlists").mkdir(parents=True)
+    for name in NETLISTS:
+        (folder / "netlists" / name).write_text("")
+    figure = {"rf": "gain_db", "noise": "nf_db"}[bench]
+    text = (CASES / f"post_{bench}.log").read_text()
+
+    # the nominal run sits beside the samples and is not one of them
+    for point, value in [(corner, 99.0), *((f"{corner}_sample_{n}", value) for n, value in enumerate(values, 1))]:
+        sample = folder / "spec" / bench / point
+        sample.mkdir(parents=True)
+        (sample / "run.log").write_text("Note: Simulation executed from .control section\n")
+        (sample / "post.log").write_text(with_value(text, figure, value))
+    (folder.parent / f"{folder.name}.rc").write_text("0\n")
+    (folder.parent / f"{folder.name}.log").write_text("")
+    return folder
+
+
+def record_post(run, out, bench, corner, samples, figure):
+    return mismatch.main([str(run), "--out", str(out), "--status", f"{run}.rc", "--log", "post.log",
+                          "--bench", bench, "--corner", corner, "--samples", str(samples),
+                          "--case", f"{bench}_{corner}", "--figures", figure, "--date", "2000-01-02",
+                          "--about", f"{bench} bench at {corner}, fixed seeds 1 to {samples}"])
+
+
+def test_gain_and_noise_figure_beside_the_kept_rows(tmp_path):
+    out = tmp_path / "mismatch.csv"
+    out.write_text((CASES / "record.csv").read_text())
+    committed = [line for line in out.read_text().splitlines() if line.startswith("loop_")]
+
+    for bench, figure, offset in (("rf", "gain_db", 0.0), ("noise", "nf_db", -10.0)):
+        for corner in ("tt", "ss_cold"):
+            run = make_post_run(tmp_path / f"{bench}.{corner}", bench, corner, [g + offset for g in GAINS])
+            assert record_post(run, out, bench, corner, 4, figure) == 0
+
+    comments, rows = read_rows(out)
+    assert [line for line in out.read_text().splitlines() if line.startswith("loop_")] == committed
+    assert [row["case"] for row in rows if not row["case"].startswith("loop_")] == \
+        ["rf_tt", "rf_ss_cold", "noise_tt", "noise_ss_cold"]
+
+    gain = next(row for row in rows if row["case"] == "rf_ss_cold")
+    assert gain["figure"] == "gain_db" and gain["unit"] == "dB" and gain["samples"] == "4"
+    assert (float(gain["min"]), float(gain["max"])) == (14.5, 16.5)
+    assert float(gain["mean"]) == pytest.approx(15.5)
+    assert float(gain["sigma"]) == pytest.approx((2.5 / 3) ** 0.5, rel=1e-4)
+    assert gain["netlist"] == "extracted core, schematic match, coupling and divider"
+    assert gain["run"] == str(tmp_path / "rf.ss_cold") and gain["note"] == ""
+    noise = next(row for row in rows if row["case"] == "noise_tt")
+    assert noise["figure"] == "nf_db" and float(noise["mean"]) == pytest.approx(5.5)
+
+    assert comments[1] == "# command: make mismatch-record, make loopoff"
+    assert "# case rf_ss_cold: rf bench at ss_cold, fixed seeds 1 to 4" in comments
+    assert sum(line.startswith("# case ") for line in comments) == 6
+
+
+def test_case_recorded_again_keeps_its_place(tmp_path):
+    out = tmp_path / "mismatch.csv"
+    out.write_text((CASES / "record.csv").read_text())
+    assert record(make_run(tmp_path / "on", KNOWN), out, 4) == 0
+    _, rows = read_rows(out)
+    assert [row["case"] for row in rows] == ["loop_on"] * 3 + ["loop_off"] * 4
+    assert rows[0]["samples"] == "4"
+
+
+def test_post_log_missing_fails(tmp_path):
+    run = make_post_run(tmp_path / "rf.tt", "rf", "tt", GAINS)
+    (run / "spec" / "rf" / "tt_sample_2" / "post.log").unlink()
+    out = tmp_path / "mismatch.csv"
+    assert record_post(run, out, "rf", "tt", 4, "gain_db") == 1
+    _, rows = read_rows(out)
+    assert len(rows) == 1 and rows[0]["case"] == "rf_tt" and rows[0]["sigma"] == ""
+    assert "tt_sample_2/post.log does not exist" in rows[0]["note"]
+
+
+@pytest.mark.parametrize("name, words", [("post_failed.log", "sample 3: gain_db is not printed"),
+                                         ("post_garbled.log", "sample 3: gain_db = 15.72423077s11_max_db")])
+def test_failed_or_garbled_post_log_fails(tmp_path, name, words):
+    run = make_post_run(tmp_path / "rf.tt", "rf", "tt", GAINS)
+    (run / "spec" / "rf" / "tt_sample_3" / "post.log").write_text((CASES / name).read_text())
+    out = tmp_path / "mismatch.csv"
+    assert record_post(run, out, "rf", "tt", 4, "gain_db") == 1
+    _, rows = read_rows(out)
+    assert rows[0]["note"].startswith("failed") and words in rows[0]["note"]
+
+
+def test_run_with_failed_samples_fails_on_its_status(tmp_path):
+    run = make_post_run(tmp_path / "rf.tt", "rf", "tt", GAINS)
+    (tmp_path / "rf.tt.rc").write_text("1\n")
+    (tmp_path / "rf.tt.log").write_text((CASES / "failed_run.log").read_text())
+    out = tmp_path / "mismatch.csv"
+    assert record_post(run, out, "rf", "tt", 4, "gain_db") == 1
+    _, rows = read_rows(out)
+    assert "exit status 1: rf tt mismatch: 2 of 4 runs failed" in rows[0]["note"]

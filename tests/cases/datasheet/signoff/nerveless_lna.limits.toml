@@ -84,3 +84,47 @@ unit = "dB"
 stretch = true
 corners = ["tt"]
 about = "worst S11 in band, typical"
+
+[[spec]]
+name = "sleep_current_tt"
+figure = "sleep.vdd_na"
+max = 100
+unit = "nA"
+corners = ["tt"]
+about = "VDD current in power-down, typical"
+
+[[spec]]
+name = "sleep_current"
+figure = "sleep.vdd_na"
+max = 1000
+unit = "nA"
+about = "VDD current in power-down"
+
+[[spec]]
+name = "wake_time"
+figure = "wake.wake_us"
+max = 5
+unit = "us"
+about = "wake-up time"
+
+[[spec]]
+name = "wake_junction"
+figure = "wake.junction_max_ua"
+max = 2.5
+unit = "uA"
+about = "largest current through the CTRL to NW join while waking"
+
+[[spec]]
+name = "wake_function"
+figure = "wake.gain_db"
+min = 8
+unit = "dB"
+about = "gain of a tone after the wake-up"
+
+# measured outside this run, so it is on pending and has no value
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+about = "failures of the sequencer's own bench"

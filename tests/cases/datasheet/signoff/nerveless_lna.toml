@@ -28,3 +28,12 @@ deck = "benches/dcout.sp"
 name = "model"
 command = "python3 -m lna.model"
 cell = ["lna_match", "lna_coupling", "lna_core", "lna_divider"]
+
+[[bench]]
+name = "sleep"
+deck = "benches/sleep.sp"
+
+[[bench]]
+name = "wake"
+deck = "benches/wake.sp"
+post = "python3 -m lna.post tran"

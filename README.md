@@ -24,6 +24,8 @@ VSS --Rbot--+                               |  ^ IBIAS, 1 uA
 | VDD | 1.14 to 1.26 V supply |
 | VSS | ground |
 | IBIAS | 1 uA bias current, sourced from VDD into an NMOS diode |
+| BIAS_EN | power-down control, active high: bias, divider and loop on |
+| FAST_EN | fast-charge control, active high: bypass across Rg closed |
 
 ## Blocks
 
@@ -32,36 +34,43 @@ VSS --Rbot--+                               |  ^ IBIAS, 1 uA
 | lna_match | 256 fF series cap_cmim, 11.4 nH shunt inductor as a lumped L with 17.5 ohm of loss (Q = 10 at 2.44 GHz); schematic |
 | lna_coupling | 2 pF cap_cmim from M to the gates, rhigh of 298 kohm at tt from the gates to REF; schematic |
 | lna_array | 8 main and 6 replica instances of one unit finger pair (NMOS 0.72/0.3 um, PMOS 1.84/0.3 um), interleaved, with end dummies, PMOS bulks on NW |
-| lna_erramp | 5T OTA (NMOS pair of four units a side, PMOS mirror, 1 uA tail from IBIAS), PMOS common-source stage into a 10 uA sink, 2 pF Miller cap with a 12 kohm rppd nulling resistor, 1 pF well decoupling to VDD |
-| lna_core | lna_array, the 31 fF NMOS gate shunt on G and lna_erramp, drawn as one cell by `layout/core.py`; ports G REF RFOUT OUTR SENSE CTRL NW IBIAS VDD VSS |
-| lna_divider | two 120 kohm rppd resistors and a 2 pF decoupling cap_cmim; schematic |
-| nerveless_lna | top level: OUTR joined to SENSE and CTRL to NW, with the estimated loads of the wires outside the core |
+| lna_erramp | 5T OTA (NMOS pair of four units a side, PMOS mirror, 1 uA tail from IBIAS), PMOS common-source stage into a 10 uA sink, 2 pF Miller cap with a 12 kohm rppd nulling resistor, 1 pF well decoupling to VDD, and three power-down switches (IBIAS to VSS, the first-stage output to VDD, CTRL to VDD) |
+| lna_receiver | a long pull-down NMOS on the enable line and two inverters on VDD, giving the power-down level and its complement |
+| lna_core | lna_array, the 31 fF NMOS gate shunt on G, lna_erramp, a receiver for BIAS_EN and one for FAST_EN, and the G to REF bypass (a transmission gate), drawn as one cell by `layout/core.py`; ports G REF RFOUT OUTR SENSE CTRL NW IBIAS BIAS_EN FAST_EN BIAS_OFF VDD VSS |
+| lna_divider | two 120 kohm rppd resistors, a PMOS header from VDD with its gate on BIAS_OFF, and a 2 pF decoupling cap_cmim; schematic |
+| nerveless_lna | top level: OUTR joined to SENSE and CTRL to NW, BIAS_OFF from the core to the divider's header, with the estimated loads of the wires outside the core |
 
 Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside it. The unit finger pair of the array is repeated as separate instances because ngspice can drop `m=` on a subcircuit, and copies made with `m` share one mismatch draw. OUTR and SENSE, and CTRL and NW, are separate ports of the core, so that a bench can break the loop or read the well current at the join.
 
 ## Results
 
-Every figure below is from the extracted core with the match, coupling and divider as schematics. The core is extracted by Magic (capacitance only) from the GDS that `make layout` builds, and the top level carries estimates of the wires outside it (15 fF route to the mixer, 4 fF gate feed, 4 fF REF feed) and of the well's junction to the substrate (15 fF), which extraction leaves out. Each figure comes from the bench named in its row, run by `signoff run signoff/nerveless_lna.toml` (`make test`) at the five corners of the specification.
+Every figure below is from the extracted core with the match, coupling and divider as schematics. The core is extracted by Magic (capacitance only) from the GDS that `make layout` builds, and the top level carries estimates of the wires outside it (15 fF route to the mixer, 4 fF gate feed, 4 fF REF feed) and of the well's junction to the substrate (15 fF), which extraction leaves out. Each figure comes from the bench named in its row, run by `signoff run signoff/nerveless_lna.toml` (`make test`) at the five corners of the specification, on the design with its power-down (run of 2026-12-23).
 
 | Figure | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
-| transient gain of a -40 dBm tone after power-up (tran) | at least 8 dB | 15.5 dB | ss_cold | 11.3 dB |
-| gain at 2.44 GHz from EMF/2 (rf) | at least 8 dB | 15.5 dB | ss_cold | 11.4 dB |
-| noise figure at 2.44 GHz (noise) | at most 7 dB | 5.08 dB | ff_hot | 5.83 dB |
-| worst S11, 2.400 to 2.4835 GHz (rf) | at most -6 dB | -16.6 dB | ff_hot | -8.9 dB |
-| supply power at 1.2 V, 27 C (power) | at most 500 uW | 439 uW | tt only | |
-| abs(Vout - VDD/2), no mismatch (dcout) | at most 15 mV | 1.3 mV | sf_cold | 2.4 mV |
-| output DC sigma, 30 seeds (dcout) | at most 40 mV | 75.0 mV, missed | tt only | |
+| transient gain of a -40 dBm tone after power-up (tran) | at least 8 dB | 15.4 dB | ss_cold | 11.2 dB |
+| gain at 2.44 GHz from EMF/2 (rf) | at least 8 dB | 15.5 dB | ss_cold | 11.3 dB |
+| noise figure at 2.44 GHz (noise) | at most 7 dB | 5.09 dB | ff_hot | 5.79 dB |
+| worst S11, 2.400 to 2.4835 GHz (rf) | at most -6 dB | -14.9 dB | ss_cold | -8.4 dB |
+| supply power at 1.2 V, 27 C (power) | at most 500 uW | 438 uW | tt only | |
+| abs(Vout - VDD/2), no mismatch (dcout) | at most 15 mV | 0.8 mV | sf_cold | 2.2 mV |
+| output DC sigma, 30 seeds (dcout) | at most 40 mV | 62.9 mV, missed | tt only | |
 | bias-loop phase margin (loop) | at least 55 deg | 86 deg | ff_hot | 80 deg |
-| settling within 5 mV after a 1 us ramp (startup) | at most 20 us | 7.2 us | ss_cold | 10.0 us |
+| settling within 5 mV after a 1 us ramp (startup) | at most 20 us | 7.2 us | ss_cold | 10.1 us |
 | loop margin at the deep end of the well range (wellrange) | at least 55 deg | | fs_hot only | 86 deg |
 | loop margin at the shallow end of the well range (wellrange) | at least 55 deg | | sf_cold only | 90 deg |
+| VDD current asleep, IBIAS off (sleep) | at most 100 nA at tt, 1000 nA at every corner | 11.5 nA | ff_hot | 368 nA |
+| wake-up, BIAS_EN rising to RFOUT within 5 mV (wake) | at most 5 us | 1.69 us | sf_cold | 2.22 us |
+| current through the CTRL to NW join while waking (wake) | at most 2.5 uA | 0.59 uA | fs_hot | 0.64 uA |
+| gain of a -40 dBm tone after the wake-up (wake) | at least 8 dB | 15.4 dB | ss_cold | 11.2 dB |
 
-Of the stretch figures at tt, the S11 of -16.6 dB (at most -10 dB) is met and the noise figure of 5.08 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md`): over 300 samples (`make mismatch`) it reads 75.6 mV. The loaded Q of the match is 3.75 at tt and 3.84 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 91 fF at tt (array bench, c_gate_ff), main stage with its Miller part and the gate shunt. The core alone holds its output within 1.0 mV of VDD/2 at tt (row core_dc_error of `signoff/lna_core.toml`). The model agrees with the transistors within 0.04 dB of gain at every corner (row model_gain, below).
+The sleep and wake rows are the project's own, for the power-down below. Of the stretch figures at tt, the S11 of -14.9 dB (at most -10 dB) is met and the noise figure of 5.09 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md` and its three attempt records): over 300 samples (`make mismatch`) it reads 68.2 mV, and the three attempts are recorded in `doc/notes/dc-sigma-attempt-1.md` to `-3.md`. Over the same 300 seeds (`make mismatch`, `doc/mismatch.csv`) the gain has a sigma of 0.074 dB at tt (mean 15.44 dB, 15.21 to 15.64 dB) and 0.12 dB at ss_cold (mean 11.25 dB, 10.95 to 11.59 dB), and the noise figure a sigma of 0.019 dB at tt and 0.039 dB at ss_cold, so the mismatch moves the DC level and hardly the RF figures. The loaded Q of the match is 3.78 at tt and 3.87 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 90.5 fF at tt (core_c_gate_ff of the model bench), main stage with its Miller part and the gate shunt. The core alone holds its output within 0.8 mV of VDD/2 at every corner of its own configuration (row core_dc_error of `signoff/lna_core.toml`). The model agrees with the transistors within 0.05 dB of gain at every corner (row model_gain, below).
 
-At the crossings of the corners (`make crossings`, `doc/crossings.rst`), every figure of the rf, noise, dcout, loop and startup benches holds on the extracted core; the closest is an S11 of -7.2 dB at ss transistors with bcs passives.
+The power-down devices moved the match. Against the design before them, the worst in-band S11 went from -8.97 to -8.42 dB at ss_cold and from -8.92 to -9.55 dB at ff_hot, and from -16.6 to -14.9 dB at tt, so the tuning now sits about 1 dB off the centre between ss_cold and ff_hot. At the crossings that move the cap corner against the transistors, which are the closest cases, it stays centred (-7.7 dB at ss_bcs and at ff_wcs, `doc/crossings.rst`), and every S11 row is met, so the match was not retuned.
 
-The power bench reads 366 uA from the supply at tt: 360 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.08 nA of n-well junction current through the CTRL to NW join (extracted core). Inside the core, `make split` (a `--schematic` run of the schematic core) gives 198 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone rhigh of about 300 kohm reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
+At the crossings of the corners (`make crossings`, `doc/crossings.rst`, nine corners), all 90 figures of the rf, noise, dcout, loop, startup, sleep and wake benches hold on the extracted core. The closest are a noise figure of 6.74 dB at ss, 1.14 V and 85 C, an S11 of -7.7 dB at ss transistors with bcs passives and at ff with wcs, a DC error of 4.9 mV and a wake-up of 2.54 us at sf, 1.14 V and 85 C, and a sleep current of 341 nA at ff, 1.14 V and 85 C. The sleep runs were repeated with the same command after the typical-corner sleep row got a label of its own, because two rows of one label had hidden each other's verdict in the record.
+
+The power bench reads 365 uA from the supply at tt: 359 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.07 nA of n-well junction current through the CTRL to NW join (extracted core). The BIAS_EN pull-down draws 2.3 uA from the sequencer's supply, which is not part of the VDD figure. Inside the core, `make split` (a `--schematic` run of the schematic core) gives 197 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone rhigh of about 300 kohm reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
 
 ### Model
 
@@ -87,30 +96,65 @@ The same bench runs the rf, noise and dcout decks at that corner and prints the 
 
 At tt the model splits the added output noise, relative to that of the source, into 1.18 from the core, 0.80 from the match (almost all the inductor's loss), 0.19 from the mixer load's resistor and 0.006 from the coupling. The model's noise figure lies within 0.13 dB of the noise bench's. The model carries the core's noise as its short-circuit output current alone, so any noise that the core puts into G, and its correlation with the output noise, is left out; the difference has not been traced further.
 
-`make sweep` runs the model bench at 1.14, 1.2 and 1.26 V and at 0, 27, 55 and 85 C at each process corner with its passives, 60 points with the block parameters taken at each, and writes `doc/sweep.csv` and `doc/sweep.png`. All 60 points meet the specification's limits: the model's gain runs from 11.2 dB (ss_cold, 1.14 V, 85 C) to 18.5 dB, its noise figure from 4.3 dB to 6.7 dB (ss_cold, 1.14 V, 85 C), its DC error from 1.0 mV to 5.0 mV (sf_cold, 1.14 V, 85 C), and it stays within 0.04 dB of the rf bench's gain at every point (run of 2026-12-23, 4 min 28 s with two simulations at a time).
+`make sweep` runs the model bench at 1.14, 1.2 and 1.26 V and at 0, 27, 55 and 85 C at each process corner with its passives, 60 points with the block parameters taken at each, and writes `doc/sweep.csv` and `doc/sweep.png`. All 60 points meet the specification's limits: the model's gain runs from 11.1 dB (ss_cold, 1.14 V, 85 C) to 18.5 dB, its noise figure from 4.3 dB to 6.8 dB (ss_cold, 1.14 V, 85 C), its DC error from 0.5 mV to 4.9 mV (sf_cold, 1.14 V, 85 C), and it stays within 0.05 dB of the rf bench's gain at every point (run of 2026-12-23 on the design with its power-down, 5 min 46 s with two simulations at a time).
 
 ![model sweep](doc/sweep.png)
 
 ### Linearity, supply rejection and integration
 
-From tone transients on the extracted core (`make linearity`, two runs a corner of `runs/rfchar.toml`), the input 1 dB compression point is -11.8 dBm at tt, -14.0 dBm at ff_hot and -5.2 dBm at ss_cold, and the IIP3 is -1.6, -3.6 and -3.4 dBm, with IM3 slopes of 2.97 to 3.04. At ss_cold the gain rises by 0.7 dB before it compresses, so its compression point sits only 1.8 dB below its IIP3. The tone decks use trapezoidal integration on a fixed step, because in trial runs while the decks were set up (recorded in their comments) the project's gear method read the gain 0.17 dB low at 32 steps a period, and a step that followed the two-tone envelope put numerical sidebands on the IM3 frequencies.
+From tone transients on the extracted core (`make linearity`, two runs a corner of `runs/rfchar.toml`), the input 1 dB compression point is -11.7 dBm at tt, -14.1 dBm at ff_hot and -5.1 dBm at ss_cold, and the IIP3 is -1.5, -3.7 and -3.3 dBm, with IM3 slopes of 2.97 to 3.05. At ss_cold the gain rises before it compresses, so its compression point sits only 1.7 dB below its IIP3. The tone decks use trapezoidal integration on a fixed step, because in trial runs while the decks were set up (recorded in their comments) the project's gear method read the gain 0.17 dB low at 32 steps a period, and a step that followed the two-tone envelope put numerical sidebands on the IM3 frequencies.
 
-A small signal on VDD reaches RFOUT with +16.4 dB at 1 MHz and -4.4 dB at 2.44 GHz (`make psrr`, tt). At 1 MHz the gate is held to VSS by Cc and the shunt inductor while the PMOS sources move with VDD, so the IP needs a filtered supply. ESD protection at RFIN belongs to the pad ring: the match absorbs 477 fF of shunt capacitance at RFIN before the worst in-band S11 reaches -6 dB at ff_hot, its worst corner (`make padcap`). The datasheet, `doc/datasheet.rst`, carries these records with the mismatch, loop-off and well-junction figures.
+A small signal on VDD reaches RFOUT with +16.4 dB at 1 MHz and -4.5 dB at 2.44 GHz (`make psrr`, tt). At 1 MHz the gate is held to VSS by Cc and the shunt inductor while the PMOS sources move with VDD, so the IP needs a filtered supply. ESD protection at RFIN belongs to the pad ring: the match absorbs 553 fF of shunt capacitance at RFIN before the worst in-band S11 reaches -6 dB at ff_hot, its worst corner (`make padcap`). The input power that the IP stands without overstress is given under Power-down and wake-up. The datasheet, `doc/datasheet.rst`, carries these records with the mismatch, loop-off and well-junction figures.
 
 ![linearity](doc/linearity.png)
 
 ### Well control range
 
-The loop holds the replica at VDD/2 by moving the well below VDD. The usable range runs from the shallow end, where the loop still has 20 dB of DC gain with the well near VDD (the second stage cannot pull NW fully to VDD), to the deep end, where the p+ to n-well junctions take a quarter of the 10 uA sink. Figures from the wellrange bench on the extracted core; the forward bias is VDD - NW.
+The loop holds the replica at VDD/2 by moving the well below VDD. The usable range runs from the shallow end, where the loop still has 20 dB of DC gain with the well near VDD (the second stage cannot pull NW fully to VDD), to the deep end, where the p+ to n-well junctions take a quarter of the 10 uA sink. Figures from the wellrange bench on the extracted core (`make junction`, and the sign-off run for sf_cold); the forward bias is VDD - NW.
 
 | Corner | Idle forward bias | Idle junction current | Shallow end | Deep end | Margin, shallow / deep |
 |---|---|---|---|---|---|
-| tt | 0.395 V | 0.08 nA | 0.104 V | 0.744 V | 95 / 98 deg |
-| sf_cold | 0.096 V | below 1 pA | 0.045 V | 0.786 V | 90 / 113 deg |
-| fs_hot, 85 C | 0.577 V | 505 nA | 0.142 V | 0.632 V | 95 / 86 deg |
-| ff_hot, 85 C | 0.376 V | 6.0 nA | 0.106 V | 0.631 V | 94 / 92 deg |
+| tt | 0.392 V | 0.07 nA | 0.103 V | 0.744 V | 95 / 98 deg |
+| sf_cold | 0.092 V | below 1 pA | 0.045 V | 0.786 V | 90 / 113 deg |
+| fs_hot, 85 C | 0.574 V | 465 nA | 0.142 V | 0.632 V | 95 / 86 deg |
+| ff_hot, 85 C | 0.374 V | 5.7 nA | 0.106 V | 0.631 V | 94 / 92 deg |
 
-At 85 C the deepest forward bias in operation is the idle point at fs_hot, 0.577 V with 505 nA of junction current, 55 mV short of the deep end. The parasitic vertical PNP of a forward-biased PMOS is not in the kit's MOS model, so its current is not in these figures. An estimate from the kit's pnpMPA model, scaled to the 8.76 um2 of p+ source on VDD in the array's well (`make junction`, `doc/junction.csv`), puts its substrate current at 350 nA at the fs_hot idle point and 2.0 uA at the deep end at 85 C. It flows from VDD to the substrate and does not load the error amplifier's sink.
+At 85 C the deepest forward bias in operation is the idle point at fs_hot, 0.574 V with 465 nA of junction current, 58 mV short of the deep end. The parasitic vertical PNP of a forward-biased PMOS is not in the kit's MOS model, so its current is not in these figures. An estimate from the kit's pnpMPA model, scaled to the 8.76 um2 of p+ source on VDD in the array's well (`make junction`, `doc/junction.csv`), puts its substrate current at 320 nA at the fs_hot idle point and 2.0 uA at the deep end at 85 C. It flows from VDD to the substrate and does not load the error amplifier's sink.
+
+### Power-down and wake-up
+
+The IP sleeps on BIAS_EN and wakes in a defined sequence that a small clocked sequencer (lna_wake, on its own logic supply) will drive. Both control lines are active-high and enter lna_core through a receiver on VDD with a pull-down on its input, so an unpowered sequencer leaves the part asleep, and every switch gate sees full VDD whatever the logic supply is.
+
+| State | BIAS_EN | FAST_EN | What the core does |
+|---|---|---|---|
+| asleep | 0 | 0 | the mirror line (IBIAS node) is pulled to VSS, so tail and sink are off; the first-stage output and CTRL are pulled to VDD, so the second stage is off and NW sits at VDD with no forward bias; BIAS_OFF turns the divider header off, so REF and G fall to VSS and RFOUT sits at VDD through the PMOS |
+| charging | 1 | 1 | bias and divider on; the bypass across Rg lets REF and G charge together from the divider, and the loop pulls NW down from VDD |
+| on | 1 | 0 | the bypass is open and the charge it leaves on G decays through Rg |
+
+The wake bench drives BIAS_EN and FAST_EN together at time zero through 2 kohm from sources at the logic supply, switches IBIAS on with them, opens the bypass 3 us later (96 cycles of a 32 MHz clock, the divider's 8.1 time constants at ss_cold with margin), and sends a burst of a -40 dBm tone at 2.44 GHz at 6 us. The sleep bench powers up awake, drops BIAS_EN and reads the VDD current 30 us later from the transient, with IBIAS switched off and again with it left on. Figures from `signoff run signoff/nerveless_lna.toml` on the extracted core:
+
+| Corner | VDD current asleep, IBIAS off | IBIAS left on | Wake-up to within 5 mV | Largest CTRL to NW current | Gain after wake-up |
+|---|---|---|---|---|---|
+| tt | 11.5 nA | 1012 nA | 1.69 us | 0.59 uA | 15.4 dB |
+| ss_cold | 1.0 nA | 1001 nA | 1.65 us | 0.58 uA | 11.2 dB |
+| ff_hot | 368 nA | 1376 nA | 1.43 us | 0.58 uA | 17.1 dB |
+| sf_cold | 3.0 nA | 1003 nA | 2.22 us | 0.57 uA | 13.5 dB |
+| fs_hot | 170 nA | 1174 nA | 1.67 us | 0.64 uA | 16.0 dB |
+
+The limits are 100 nA at tt and 1000 nA at every corner asleep, 5 us to wake, 2.5 uA through the join (a quarter of the sink) and 8 dB of gain. At every corner the output is settled before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. Without the bypass the wake-up is the start-up of the bias loop, 7 to 10 us. The BIAS_EN pull-down draws 2.3 uA from the sequencer's output while awake (power bench, tt).
+
+BIAS_EN may be asserted only while VDD is within its range, and must be dropped before VDD is removed, because nothing in the IP sees VDD and the sequencer's ready flag cannot tell that the analog part started without its bypass.
+
+An antenna pin shared with the transmitter sees the transmitter while the LNA sleeps. The L-section match steps the port voltage up about six times at G, so the largest available input power at RFIN for which no lv device sees more than 1.5 V across any two terminals (the maximum drain-source voltage in the header of the kit's lv MOS corner models) is lower asleep, where G sits at VSS and the PMOS gates see VDD plus the swing (`make rating`, `doc/rating.csv`, extracted core, G to VDD limits at every corner):
+
+| Corner | Awake | Asleep |
+|---|---|---|
+| tt | -5.2 dBm | -15.2 dBm |
+| ss_cold | -4.8 dBm | -13.5 dBm |
+| ff_hot | -5.1 dBm | -16.2 dBm |
+| fs_hot | -5.4 dBm | -17.1 dBm |
+
+The radio must keep the transmitter's power at RFIN under -17.1 dBm while the LNA sleeps, or isolate the pin. Well above that figure a negative swing on G also forward-biases the drain junction of the bypass NMOS and turns it on towards REF (-127 mV on REF at 0 dBm asleep, tt, schematic core, a trial run of the rating deck).
 
 ### Layout and area
 
@@ -130,11 +174,11 @@ The core is drawn from the kit's PCells by `layout/core.py`, which places the ar
 ## Use
 
 ```
-make sim         # the whole LNA at the typical corner, every bench, printing its figures
+make sim         # make layout, then the whole LNA at the typical corner, every bench, printing its figures
 make layout      # build/gds/lna_core.gds from layout/core.py
 make test        # pytest, make layout, then signoff run on every configuration in signoff/, then signoff/pending
 make crossings   # the benches at the corner crossings, written to doc/crossings.rst
-make mismatch    # dcout at tt with 300 fixed-seed samples; make mismatch-record then writes doc/mismatch.csv
+make mismatch    # dcout at tt, rf and noise at tt and ss_cold, 300 fixed-seed samples each; make mismatch-record then writes doc/mismatch.csv
 make split       # supply current of each branch inside the core, on the schematic core
 make sweep       # the model bench over supply and temperature at each process corner, to doc/sweep.csv
 make loopoff     # output level and sigma with NW held at a fixed forward bias, to doc/loopoff.csv and doc/mismatch.csv
@@ -142,6 +186,7 @@ make junction    # well range, junction current and the parasitic PNP estimate, 
 make linearity   # input P1dB and IIP3 at tt, ss_cold and ff_hot, to doc/linearity.csv
 make psrr        # VDD to RFOUT at 1 MHz and 2.44 GHz, to doc/psrr.csv
 make padcap      # shunt capacitance at RFIN that the match absorbs before S11 reaches -6 dB, to doc/padcap.csv
+make rating      # the largest input power without overstress, awake and asleep, to doc/rating.csv
 make touchstone  # two-port S-parameters of every corner, build/touchstone/*.s2p
 make curves      # noise figure from 2.30 to 2.60 GHz at every corner, for make plots
 make datasheet   # doc/datasheet.rst from the runs of make test and the records in doc/
@@ -153,11 +198,11 @@ These targets, apart from test, run outside CI. Each record in doc/ names its ge
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit. `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies three planted circuit faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model) and the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the pending rows are dc_sigma, out of reach with its three attempt records, and the five rows of the wake-up sequencer lna_wake, which is not built yet.
 
 ## Measurement code and packages
 
-The RF figures come from `lna/post.py`, run as each bench's post step on the raw file that its deck writes. `lna/raw.py` reads ngspice raw files, `lna/rf.py` computes gain, S11 (with scikit-rf), noise figure and tone fits, and `lna/worst.py` picks a worst corner. `lna/model.py` is the model, `lna/sweep.py` collects its sweep, `lna/mismatch.py` and `lna/bias.py` collect the bias records, `lna/linearity.py` fits the tone transients, `lna/rfchar.py` collects the supply-rejection and pad-capacitance runs, and `lna/touchstone.py` writes the S-parameters. The Python packages are numpy, scipy, scikit-rf, matplotlib, klayout and pytest, pinned in `requirements.txt` and installed into `.venv` by `make venv`. spicelib was evaluated for raw files and is not used, because on ngspice 45 output it reads a truncated trailing plot without an error.
+The RF figures come from `lna/post.py`, run as each bench's post step on the raw file that its deck writes. `lna/raw.py` reads ngspice raw files, `lna/rf.py` computes gain, S11 (with scikit-rf), noise figure and tone fits, and `lna/worst.py` picks a worst corner. `lna/model.py` is the model, `lna/sweep.py` collects its sweep, `lna/mismatch.py` and `lna/bias.py` collect the bias records, `lna/linearity.py` fits the tone transients, `lna/rfchar.py` collects the supply-rejection and pad-capacitance runs, `lna/rating.py` collects the input power rating, and `lna/touchstone.py` writes the S-parameters. The Python packages are numpy, scipy, scikit-rf, matplotlib, klayout and pytest, pinned in `requirements.txt` and installed into `.venv` by `make venv`. spicelib was evaluated for raw files and is not used, because on ngspice 45 output it reads a truncated trailing plot without an error.
 
 ## Documents
 

@@ -9,6 +9,8 @@ The fixed-seed mismatch run of the dcout bench (30 samples, tt) gives an output 
 | extracted core | 30 | 75.0 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt` |
 | extracted core | 300 | 75.6 mV | `make mismatch` (5 min 22 s) |
 | schematic core | 300 | 67.5 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt --samples 300 --schematic -j 1` (3 min 45 s) |
+| extracted core with the power-down | 30 | 62.9 mV | `signoff run signoff/nerveless_lna.toml` |
+| extracted core with the power-down | 300 | 68.2 mV | `make mismatch` |
 
 A 300-sample sigma is uncertain by about 4 %, so the two 300-sample figures lie about three standard errors apart. Magic extracts each two-finger PMOS unit as two one-finger devices, each with its own draw, but by the kit's mismatch formula (threshold and current factor scaled by one over the root of the device area, W and L deviations absolute) that split leaves the threshold and current-factor terms unchanged and moves the W and L terms by under 2 mV, so it does not account for the difference. The row is judged on the extracted figure.
 
@@ -39,4 +41,4 @@ The gates sit at VDD/2, so the current density of each device is fixed by the ki
 
 The replica stays at six units (150 uA). Eight units, the best within the power limit, gain 5 mV and leave no power margin (about 499 uW by the power sum of the budget).
 
-The row stays on the pending list with 75.0 mV (30 samples) and 75.6 mV (300 samples) on the extracted core, the design that meets the rest of the specification. Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
+The attempts are recorded one a file, with their sizing, runs and figures: `dc-sigma-attempt-1.md`, `dc-sigma-attempt-2.md` and `dc-sigma-attempt-3.md`. The row stays on the pending list as out of reach. Its best figure on the shipped design, the extracted core with the power-down, is 62.9 mV over the 30 seeds of the sign-off run and 68.2 mV over 300 (`make mismatch`). Meeting it in this architecture needs about three times the inverter current, or a main stage whose DC gain does not multiply its own offset.
