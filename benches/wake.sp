@@ -55,7 +55,8 @@ let err = abs(v(rfout) - final_v)*(1 - burst)
 meas tran settle_s when err=5m cross=last
 let wake_us = (settle_s - 4u)*1e6
 
-* the step that the opening bypass leaves at the output, and G against REF just after it
+* the step that the opening bypass leaves at the output, and G against REF just after it; the
+* times here and below are absolute and follow ten, tcharge and ttone of the parameters above
 meas tran open_before find v(rfout) at=6.995u
 meas tran open_after find v(rfout) at=7.05u
 let kick_mv = (open_after - open_before)*1e3
