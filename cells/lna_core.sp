@@ -23,7 +23,8 @@ xfast_en FAST_EN fast_off fast_on VDD VSS lna_receiver
 
 * bypass across Rg while REF and G charge together: a transmission gate, because both sit near
 * mid-rail; 27 kohm at ss_cold (switches run of runs/bias.toml) against about 400 kohm of Rg, so
-* G follows REF within 60 ns, and small so the charge it leaves on G when it opens stays a few fC
+* G follows REF with 27 kohm into about 2.1 pF, 60 ns; small, so the step it leaves at RFOUT when
+* it opens stays 1.6 to 2.5 mV (wake bench, kick_mv)
 * its nmos drain on G forward-biases when G swings below VSS, which only a tone well above the
 * input rating reaches
 xbn G fast_on REF VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -44,7 +44,7 @@ xcw CTRL VDD cap_cmim w=26u l=26u
 
 * power-down: the mirror line to VSS turns tail and sink off, the first stage output to VDD
 * turns the second stage off, and CTRL to VDD leaves the well without forward bias; each
-* carries leakage alone, so minimum width, and the first-stage switch long because its
+* carries leakage alone, so each is small, and the first-stage switch long because its
 * leakage into x when awake acts as an input offset
 xsi IBIAS BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsx x BIAS_ON VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1

@@ -141,7 +141,7 @@ The wake bench drives BIAS_EN and FAST_EN together at time zero through 2 kohm f
 | sf_cold | 3.0 nA | 1003 nA | 2.22 us | 0.57 uA | 13.5 dB |
 | fs_hot | 170 nA | 1174 nA | 1.67 us | 0.64 uA | 16.0 dB |
 
-The limits are 100 nA at tt and 1000 nA at every corner asleep, 5 us to wake, 2.5 uA through the join (a quarter of the sink) and 8 dB of gain. At every corner the output is settled before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. Without the bypass the wake-up is the start-up of the bias loop, 7 to 10 us. The BIAS_EN pull-down draws 2.3 uA from the sequencer's output while awake (power bench, tt).
+The limits are 100 nA at tt and 1000 nA at every corner asleep, 5 us to wake, 2.5 uA through the join (a quarter of the sink) and 8 dB of gain. At every corner the output is settled before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. Without the bypass the wake-up would be set by the bias loop's start-up, for which the nearest run is the start-up after a 1 us supply ramp (startup bench), 4.7 to 10.1 us over the corners; no wake-up without the bypass was run. The BIAS_EN pull-down draws 2.3 uA from the sequencer's output while awake (power bench, tt).
 
 BIAS_EN may be asserted only while VDD is within its range, and must be dropped before VDD is removed, because nothing in the IP sees VDD and the sequencer's ready flag cannot tell that the analog part started without its bypass.
 
