@@ -24,7 +24,8 @@ budget: $(VENV)/ok
 	signoff sim $(CONFIG) array --corner tt
 	@grep -E '^(share_|sigma_|sys_|systematic_|n_rep|a0 )' build/signoff/nerveless_lna.sim.array/spec/array/tt/post.log
 
-# curves from the rf runs that `make test` leaves in build/, and the core from its gds
+# curves and the wake-up timing diagram from the runs that `make test` leaves in build/, and the core
+# from its gds; `doc/plots.py --only wakeup` redraws the timing diagram alone
 plots: $(VENV)/ok layout curves
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots.py
 	$(LAYOUT_PYTHON) doc/layout_plot.py
@@ -287,3 +288,22 @@ touchstone: $(VENV)/ok
 	$(call rfchar_sim,touchstone,$(TOUCHSTONE_RUNS),$(TOUCHSTONE_CORNERS))
 	$(PYTHON) -m lna.touchstone --runs $(TOUCHSTONE_RUNS) --corners "$(TOUCHSTONE_CORNERS)" \
 		--out $(TOUCHSTONE_RUNS) --command "make touchstone"
+
+.PHONY: flow flow-plot
+
+# the stock ORFS flow for lna_wake, on two cores, with all of its output in build/flow
+flow:
+	bash flow/run.sh
+
+flow-plot: flow
+	$(LAYOUT_PYTHON) doc/lna_wake_plot.py build/flow/results/ihp-sg13g2/lna_wake/base/6_final.gds doc/lna_wake.png
+
+GATES_FLOW := build/flow/results/ihp-sg13g2/lna_wake/base
+
+.PHONY: gates
+
+# the routed sequencer on the kit's standard-cell SPICE, for the sleep and wakeup benches
+gates: build/gates/lna_wake.sp
+
+build/gates/lna_wake.sp: $(GATES_FLOW)/6_final.v $(GATES_FLOW)/6_final.odb lna/gates.py $(VENV)/ok
+	$(PYTHON) -m lna.gates --verilog $(GATES_FLOW)/6_final.v --odb $(GATES_FLOW)/6_final.odb --out $@

@@ -1,11 +1,13 @@
 """Datasheet of nerveless_lna, written to doc/datasheet.rst by `make datasheet`.
 
 The figures come from the sign-off runs that `make test` leaves in build/signoff, the
-drawn core in build/gds/lna_core.gds and the characterisation records in doc/.
+drawn core in build/gds/lna_core.gds, the routed sequencer of `make flow` and the
+characterisation records in doc/.
 """
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -65,11 +67,32 @@ SLEEP_ROWS = ("sleep_current_tt", "sleep_current")
 WAKE_ROWS = ("wake_time", "wake_junction", "wake_function")
 SLEEP_LEVELS = ("ref_mv", "gate_mv", "nw_below_vdd_mv", "rfout_below_vdd_mv")
 CLOCK_HZ = 32e6
+
+# wake-up sequencer: its counts, its rows and the figures read from the bench logs and the flow
+SEQUENCER = "lna_wake"
+SEQUENCER_RTL = "rtl/lna_wake.sv"
+SEQUENCER_COUNTS = ("N_CHARGE", "N_SETTLE")
+WAKEUP, FLOW, LOGIC = "wakeup", "flow", "logic"
+WAKEUP_ROWS = ("ready_time", "ready_margin", "wakeup_function")
+LOGIC_ROWS = ("logic_slack_slow", "logic_slack_fast", "logic_routed", "logic_bench", "logic_reset")
+WAKEUP_FIGURES = ("settle_us", "dvdd_asleep_ua", "dvdd_awake_ua")
+SLEEP_LOGIC_FIGURES = ("dvdd_na", "dvdd_stopped_na")
+FLOW_REPORT = "build/flow/logs/ihp-sg13g2/lna_wake/base/6_report.json"
+FLOW_KEYS = {
+    "die": "finish__design__die__area",
+    "core": "finish__design__core__area",
+    "cell_area": "finish__design__instance__area__stdcell",
+    "cells": "finish__design__instance__count__stdcell",
+    "flops": "finish__design__instance__count__class:sequential_cell",
+    "fill": "finish__design__instance__count__class:fill_cell",
+}
+FLOW_COUNTS = ("cells", "flops", "fill")
+WAKEUP_RAW = "spec/wakeup/tt/wakeup.raw"
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 META_KEYS = ("generator", "command", "date", "netlist")
 GOOD_STATUS = {"", "ok", "met", "pass", "passed", "done"}
 REASON_COLUMNS = ("status", "note", "reason", "error")
-IMAGES = ("lna_core.png", "rf_corners.png", "sweep.png")
+IMAGES = ("lna_core.png", "lna_wake.png", "wakeup.png", "rf_corners.png", "sweep.png")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -92,10 +115,21 @@ PINS = [
     ("VDD", "supply", "supply of every block"),
     ("VSS", "ground", "ground, and the substrate ring of the core"),
     ("IBIAS", "input", "bias current, sourced from VDD into an NMOS diode"),
-    ("BIAS_EN", "input", "enable from the sequencer, active high, with a pull-down inside the core. High turns the "
-     "bias, the loop and the divider on, low puts the IP to sleep"),
-    ("FAST_EN", "input", "fast-charge enable from the sequencer, active high, with a pull-down inside the core. High "
-     "closes the bypass across Rg"),
+    ("BIAS_EN", "input", "enable from BIAS_EN of lna_wake, active high, with a pull-down inside the core. High turns "
+     "the bias, the loop and the divider on, low puts the IP to sleep"),
+    ("FAST_EN", "input", "fast-charge enable from FAST_EN of lna_wake, active high, with a pull-down inside the core. "
+     "High closes the bypass across Rg"),
+]
+
+SEQUENCER_PINS = [
+    ("CLK", "input", f"{CLOCK_HZ / 1e6:g} MHz clock from the radio's crystal, at DVDD levels"),
+    ("RST_N", "input", "asynchronous reset, active low"),
+    ("EN", "input", "enable from the radio, active high. Low clears the sequencer at once, without a clock edge"),
+    ("BIAS_EN", "output", "to BIAS_EN of nerveless_lna"),
+    ("FAST_EN", "output", "to FAST_EN of nerveless_lna"),
+    ("READY", "output", "to the radio, high once the LNA has settled"),
+    ("DVDD", "supply", "logic supply"),
+    ("VSS", "ground", "ground, common with nerveless_lna"),
 ]
 
 
@@ -391,6 +425,37 @@ def wake_timing(run, config):
     return found.pop()
 
 
+def logic_supply(config):
+    """{corner: DVDD in volts} from the dvdd parameter of every corner."""
+    supply = {}
+    for corner in config.corners:
+        value = corner.get("params", {}).get("dvdd")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{config.path}: corner {corner['name']} has no dvdd parameter in volts")
+        supply[corner["name"]] = float(value)
+    return supply
+
+
+def sequence_counts(root):
+    """{name: cycles} of the count parameters in the sequencer's RTL."""
+    path = Path(root, SEQUENCER_RTL)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    counts = {}
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        match = re.match(r"\s*parameter\s+(?:int\s+)?(\w+)\s*=\s*([^,;)\s]+)", line)
+        if not match or match[1] not in SEQUENCER_COUNTS:
+            continue
+        if match[1] in counts:
+            raise DatasheetError(f"{path}:{line_number}: a second parameter {match[1]}")
+        if not match[2].isdigit() or int(match[2]) < 1:
+            raise DatasheetError(f"{path}:{line_number}: {match[1]} = {match[2]} is not a whole number of cycles")
+        counts[match[1]] = int(match[2])
+    if missing := [name for name in SEQUENCER_COUNTS if name not in counts]:
+        raise DatasheetError(f"{path}: no parameter {', '.join(missing)}")
+    return counts
+
+
 def worst_of(row, values):
     """(corner, value) of a row nearest its limit, from {corner: Value}."""
     return pick_worst({corner: value.value for corner, value in values.items()}, row.sense)
@@ -495,6 +560,32 @@ def core_size(path, top=TOP_CELL):
     return box.width() * layout.dbu, box.height() * layout.dbu
 
 
+def flow_report(path):
+    """Area and cell counts of the routed sequencer from the flow's final report."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such report (make flow writes it)")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not a table of metrics")
+    found = {}
+    for name, key in FLOW_KEYS.items():
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+        value = report[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise DatasheetError(f"{path}: {key} is {value!r}, not a number")
+        if name in FLOW_COUNTS and value != int(value):
+            raise DatasheetError(f"{path}: {key} is {value!r}, not a count")
+        found[name] = value
+    if found["die"] == 0 or found["core"] > found["die"] or found["cell_area"] > found["core"]:
+        raise DatasheetError(f"{path}: the die, core and cell areas do not nest")
+    return found
+
+
 def read_area(path):
     path = Path(path)
     if not path.is_file():
@@ -583,14 +674,35 @@ class Sources:
 
     def __init__(self):
         self.keys = {}
+        self.rendered = False
 
     def key(self, netlist, command, bench=""):
+        if self.rendered and (netlist, command, bench) not in self.keys:
+            raise DatasheetError(f"source {netlist}, {command} {bench} is not in the table of sources")
         return self.keys.setdefault((netlist, command, bench), str(len(self.keys) + 1))
 
     def render(self):
+        self.rendered = True
         body = [[key, netlist, f"``{command}``" + (f", {bench} bench" if bench else "")]
                 for (netlist, command, bench), key in self.keys.items()]
         return table(["Source", "Netlist", "Run"], body, [8, 46, 46])
+
+
+def gate_netlist(config):
+    return (f"{config.netlist}, and {SEQUENCER} as its routed gate netlist on the schematic standard cells, with "
+            "estimated wire loads")
+
+
+def bench_source(config, sources, bench):
+    """Source of the figures of a bench of the main configuration, other than the model."""
+    run = f"signoff run {config.path}"
+    if bench in (SLEEP, WAKEUP):
+        return sources.key(gate_netlist(config), run)
+    if bench == FLOW:
+        return sources.key(f"routed {SEQUENCER}, wiring extracted by OpenRCX", run, FLOW)
+    if bench == LOGIC:
+        return sources.key(f"RTL of {SEQUENCER}", run, LOGIC)
+    return sources.key(config.netlist, run)
 
 
 # sections
@@ -598,6 +710,7 @@ class Sources:
 def design(config):
     vdd = [corner["vdd"] for corner in config.corners]
     temp = [corner["temp"] for corner in config.corners]
+    dvdd = logic_supply(config).values()
     return [
         *heading("nerveless_lna", "="),
         "nerveless_lna is a 2.4 GHz low-noise amplifier for the receiver of a BLE-class radio on IHP SG13G2. "
@@ -612,9 +725,14 @@ def design(config):
         "",
         *heading("Pins", "-"),
         *table(["Pin", "Direction", "Function"], [list(pin) for pin in PINS], [12, 12, 76]),
+        f"The wake-up sequencer {SEQUENCER} is delivered with the IP and runs on its own logic supply (DVDD).",
+        "",
+        *table(["Pin", "Direction", "Function"], [list(pin) for pin in SEQUENCER_PINS], [12, 12, 76]),
         *heading("Operating conditions", "-"),
         *table(["Parameter", "Condition"], [
             ["Supply (VDD)", f"{plain(min(vdd))} to {plain(max(vdd))} V"],
+            ["Logic supply (DVDD)", f"{plain(min(dvdd))} to {plain(max(dvdd))} V"],
+            ["Clock (CLK)", frequency(CLOCK_HZ)],
             ["Temperature", f"{plain(min(temp))} to {plain(max(temp))} C"],
             ["Bias current", "1 uA into IBIAS, sourced from VDD"],
             ["Source at RFIN", "50 ohm"],
@@ -623,25 +741,35 @@ def design(config):
     ]
 
 
-def area(gds, parts):
+def area(gds, parts, flow, report):
     width, height = core_size(gds)
     core = width * height
     body = [[f"{TOP_CELL}, drawn", f"{core:,.0f}",
              f"{fmt(width, 4)} um x {fmt(height, 4)} um, bounding box of the top cell in ``{gds}`` (``make layout``)"]]
+    body.append([f"{SEQUENCER}, routed", f"{flow['die']:,.0f}",
+                 f"die of the routed block in ``{report}`` (``make flow``). Its core of {flow['core']:,.0f} um2 holds "
+                 f"{flow['cells']:,.0f} standard cells of {flow['cell_area']:,.0f} um2, {flow['flops']:,.0f} of them "
+                 f"flip-flops, and {flow['fill']:,.0f} fill cells"])
     body += [[escape(part), f"about {rounded(value)}" if "estimate" in basis else f"{value:,.0f}", escape(basis)]
              for part, value, basis in parts]
-    body.append(["total", f"about {rounded(core + sum(value for _, value, _ in parts))}",
-                 "the drawn core and every part outside it"])
+    body.append(["total", f"about {rounded(core + flow['die'] + sum(value for _, value, _ in parts))}",
+                 "the drawn core, the routed sequencer and every part outside them"])
     return [
         *heading("Area", "="),
-        "The core (lna_core) is drawn and extracted. The match, the coupling and the divider stay outside it as "
-        "schematics, so their area is estimated from their sizes in the cells.",
+        f"The core (lna_core) is drawn and extracted, and the sequencer ({SEQUENCER}) is placed and routed by the "
+        "kit's stock OpenROAD flow. The match, the coupling and the divider stay outside the core as schematics, so "
+        "their area is estimated from their sizes in the cells.",
         "",
         *table(["Part", "Area (um2)", "Basis"], body, [34, 16, 50]),
         ".. image:: lna_core.png",
         "   :alt: layout of lna_core",
         "",
         "The picture is drawn from the same GDS by ``doc/layout_plot.py`` (``make plots``).",
+        "",
+        ".. image:: lna_wake.png",
+        f"   :alt: routed layout of {SEQUENCER}",
+        "",
+        f"The routed {SEQUENCER} is drawn from the flow's GDS by ``doc/lna_wake_plot.py`` (``make flow-plot``).",
         "",
     ]
 
@@ -652,6 +780,8 @@ def electrical(root, config, core_config, found, core_found, model, sources):
     core_source = sources.key(core_config.netlist, f"signoff run {core_config.path}")
     model_source = sources.key("model", main_run, MODEL)
     transistor_source = sources.key(config.netlist, main_run, MODEL)
+    # numbered here because the sections after this table refer to it
+    bench_source(config, sources, WAKEUP)
     corners = [corner["name"] for corner in config.corners]
     pending = pending_keys(root)
 
@@ -661,7 +791,13 @@ def electrical(root, config, core_config, found, core_found, model, sources):
             if not values[row.name]:
                 unmeasured.append(f"``{row.name}`` ({escape(row.about)})")
                 continue
-            source = model_source if row.figure.startswith(f"{MODEL}.") else default
+            bench = row.figure.partition(".")[0]
+            if owner is core_config:
+                source = default
+            elif bench == MODEL:
+                source = model_source
+            else:
+                source = bench_source(config, sources, bench)
             shown = {}
             for corner, value in values[row.name].items():
                 text = fmt(value.value)
@@ -729,7 +865,7 @@ def limit_text(config, rows):
     return ", ".join(row.limit + (f" at {words(row_corners(config, row))}" if row.corners else "") for row in rows)
 
 
-def power_down(run, config, found, sources):
+def power_down(run, config, found, sources, counts):
     rows = {row.name: row for row in config.rows}
     if missing := [name for name in (*SLEEP_ROWS, *WAKE_ROWS) if name not in rows]:
         raise DatasheetError(f"{config.path}: no row {', '.join(missing)}")
@@ -741,7 +877,11 @@ def power_down(run, config, found, sources):
     if abs(cycles - round(cycles)) > 1e-6:
         raise DatasheetError(f"{Path(run, 'spec', WAKE)}: tcharge of {charge:g} s is not a whole number of "
                              f"{frequency(CLOCK_HZ)} cycles")
-    source = sources.key(config.netlist, f"signoff run {config.path}")
+    if round(cycles) != counts["N_CHARGE"]:
+        raise DatasheetError(f"{Path(run, 'spec', WAKE)}: the wake bench charges for {round(cycles)} cycles, "
+                             f"{SEQUENCER_RTL} for N_CHARGE = {counts['N_CHARGE']}")
+    source = bench_source(config, sources, WAKE)
+    sleep_source = bench_source(config, sources, SLEEP)
 
     corners = [corner["name"] for corner in config.corners]
     for name in (SLEEP_ROWS[-1], *WAKE_ROWS):
@@ -754,7 +894,8 @@ def power_down(run, config, found, sources):
         sleeping = [rows[name] for name in SLEEP_ROWS if corner in found[name]]
         body.append([corner, judged(found[SLEEP_ROWS[-1]][corner].value, sleeping),
                      fmt(ibias_on[corner]["vdd_ibias_na"]),
-                     *(judged(found[name][corner].value, [rows[name]]) for name in WAKE_ROWS), source])
+                     *(judged(found[name][corner].value, [rows[name]]) for name in WAKE_ROWS),
+                     f"{sleep_source}, {source}"])
     body.append(["Row", ", ".join(f"``{name}``" for name in SLEEP_ROWS), "sleep bench log (``vdd_ibias_na``)",
                  *(f"``{name}``" for name in WAKE_ROWS), ""])
     body.append(["Limit", limit_text(config, [rows[name] for name in SLEEP_ROWS]), "-",
@@ -789,9 +930,10 @@ def power_down(run, config, found, sources):
         f"{fmt(supply)} mV of VDD at every corner.",
         "",
         *heading("Sleep current and wake-up", "-"),
-        f"Every figure is from the {config.netlist}, ``signoff run {config.path}`` (source {source}) in {run}. "
-        "The current with IBIAS left on is printed by the sleep bench into its log. The bench's bias source then "
-        "still draws its 1 uA from VDD and sinks it to VSS through the switch on the mirror line.",
+        f"The sleep figures (source {sleep_source}) and the wake-up figures (source {source}) are from "
+        f"``signoff run {config.path}`` in {run}. The current with IBIAS left on is printed by the sleep bench into "
+        "its log. The bench's bias source then still draws its 1 uA from VDD and sinks it to VSS through the switch "
+        "on the mirror line.",
         "",
         *table(["Corner", "VDD current asleep, IBIAS off (nA)", "VDD current asleep, IBIAS on (nA)",
                 "Wake-up time (us)", "Largest current through the CTRL to NW join while waking (uA)",
@@ -815,7 +957,7 @@ def power_down(run, config, found, sources):
             [fmt(tone * 1e6), "the tone of row ``wake_function`` starts"],
         ], [16, 84]),
         *heading("Sequencer interface", "-"),
-        "Nothing in the IP senses VDD. BIAS_EN (EN of the sequencer) may therefore be asserted only while VDD is "
+        "Nothing in the IP senses VDD, and READY does not see it. EN may therefore be asserted only while VDD is "
         "within its operating range, and must be dropped before VDD is removed.",
         "",
         f"While the IP is awake, the pull-down on BIAS_EN draws {fmt(enable)} uA from the sequencer's supply at tt "
@@ -823,6 +965,110 @@ def power_down(run, config, found, sources):
         "",
     ]
     return lines
+
+
+def sequencer(run, config, found, sources, counts):
+    rows = {row.name: row for row in config.rows}
+    if missing := [name for name in (*WAKEUP_ROWS, *LOGIC_ROWS) if name not in rows]:
+        raise DatasheetError(f"{config.path}: no row {', '.join(missing)}")
+    corners = [corner["name"] for corner in config.corners]
+    for name in WAKEUP_ROWS:
+        if missing := [corner for corner in corners if corner not in found[name]]:
+            raise DatasheetError(f"{run}: row {name} has no value at {', '.join(missing)}")
+    wakeup = bench_figures(run, config, WAKEUP, list(WAKEUP_FIGURES))
+    sleeping = bench_figures(run, config, SLEEP, list(SLEEP_LOGIC_FIGURES))
+    supply = logic_supply(config)
+    source = bench_source(config, sources, WAKEUP)
+
+    # READY is set on edge charge + settle + 3, and edge 1 comes up to a period after EN
+    charge, settle = (counts[name] for name in SEQUENCER_COUNTS)
+    period_us = 1e6 / CLOCK_HZ
+    ready_edge = charge + settle + 3
+    states = [
+        ["SLEEP", "0", "0", "0", "EN and RST_N are both high, through the synchroniser"],
+        ["CHARGE", "1", "1", "0", f"after {charge} cycles (``N_CHARGE``, {fmt(charge * period_us)} us)"],
+        ["SETTLE", "1", "0", "0", f"after {settle} cycles (``N_SETTLE``, {fmt(settle * period_us)} us)"],
+        ["ON", "1", "0", "1", "EN or RST_N falls"],
+    ]
+
+    ready, margin, gain = (rows[name] for name in WAKEUP_ROWS)
+    body = [[corner, judged(found[ready.name][corner].value, [ready]), fmt(wakeup[corner]["settle_us"]),
+             judged(found[margin.name][corner].value, [margin]), judged(found[gain.name][corner].value, [gain]),
+             source] for corner in corners]
+    body.append(["Row", f"``{ready.name}``", "wakeup bench log (``settle_us``)", f"``{margin.name}``",
+                 f"``{gain.name}``", ""])
+    body.append(["Limit", limit_text(config, [ready]), "-", limit_text(config, [margin]),
+                 limit_text(config, [gain]), ""])
+    margins = {corner: found[margin.name][corner].value for corner in corners}
+    if early := [corner for corner in corners if margins[corner] < 0]:
+        margin_text = f"READY rises before RFOUT has settled at {words(early)}."
+    else:
+        margin_text = (f"One count serves every corner, so READY comes {fmt(min(margins.values()))} to "
+                       f"{fmt(max(margins.values()))} us after RFOUT has settled.")
+
+    logic_body = []
+    for corner in corners:
+        asleep, awake = (wakeup[corner][name] for name in ("dvdd_asleep_ua", "dvdd_awake_ua"))
+        logic_body.append([corner, plain(supply[corner]), fmt(sleeping[corner]["dvdd_na"]),
+                           fmt(sleeping[corner]["dvdd_stopped_na"]), fmt(asleep), fmt(awake),
+                           fmt(asleep * supply[corner]), fmt(awake * supply[corner]), source])
+    logic_body.append(["Row", "corner parameter ``dvdd``", "sleep bench log (``dvdd_na``)",
+                       "sleep bench log (``dvdd_stopped_na``)", "wakeup bench log (``dvdd_asleep_ua``)",
+                       "wakeup bench log (``dvdd_awake_ua``)", "current times DVDD", "current times DVDD", ""])
+
+    return [
+        *heading("Wake-up sequencer", "="),
+        f"{SEQUENCER} turns the radio's enable into BIAS_EN and FAST_EN for the analog part and a ready flag for the "
+        f"radio. It is synthesisable SystemVerilog (``{SEQUENCER_RTL}``), placed and routed by the kit's stock "
+        f"OpenROAD flow (``make flow``), and clocked at {frequency(CLOCK_HZ)} from the radio's crystal. The state is "
+        "held in the output registers themselves, so every output comes straight from a flip-flop and no decode "
+        "glitch reaches a switch in the core.",
+        "",
+        *table(["State", "BIAS_EN", "FAST_EN", "READY", "Leaves when"], states, [14, 12, 12, 12, 50]),
+        "EN low or RST_N low clears every register at once, from any state and without a clock edge, because the "
+        "radio may stop its crystal right after it drops EN. The release of both passes through a two-flop "
+        "synchroniser, so BIAS_EN rises on the third rising edge of CLK after EN and RST_N are both high, and "
+        f"READY {charge + settle} edges later. As EN rises between clock edges, READY follows it by "
+        f"{fmt((ready_edge - 1) * period_us)} to {fmt(ready_edge * period_us)} us plus the clock-to-output delay of "
+        "its register. A new EN restarts the sequence from CHARGE. N_CHARGE and N_SETTLE are parameters of "
+        f"``{SEQUENCER_RTL}``, fixed when the flow synthesises it.",
+        "",
+        ".. image:: wakeup.png",
+        "   :alt: EN, BIAS_EN, FAST_EN, READY, RFOUT and NW against time",
+        "",
+        f"The diagram is the wakeup bench at tt (source {source}), drawn from ``{Path(run, WAKEUP_RAW)}`` by "
+        "``doc/plots.py`` (``make plots``). Time zero is the rise of EN at half its swing.",
+        "",
+        *heading("Wake-up with the sequencer", "-"),
+        f"The wakeup bench of ``signoff run {config.path}`` (in {run}) runs the routed {SEQUENCER} and "
+        "nerveless_lna together at every corner, each on its own supply. The READY time runs from EN to READY, "
+        "each at half its swing, and the settling time from EN until RFOUT stays within 5 mV of its final value. The "
+        "margin is the READY time less the settling time.",
+        "",
+        *table(["Corner", "READY after EN (us)", "RFOUT settled after EN (us)", "Margin (us)",
+                "Gain of the tone after READY (dB)", "Source"], body, [12, 18, 18, 16, 20, 16]),
+        margin_text,
+        "",
+        *heading("Logic supply", "-"),
+        f"The DVDD figures come from the routed gate netlist of {SEQUENCER} on the kit's standard-cell SPICE in "
+        "ngspice, that is from the schematic transistors of the cells with an estimated wire load on every routed "
+        "net, and not from the power report of the flow. The sleep bench reads the current in SLEEP with the clock "
+        "running and with it stopped. The wakeup bench reads it before EN with the clock running and again after "
+        "READY, where it includes the current of the pull-down on BIAS_EN. The power is the current times the "
+        "corner's DVDD.",
+        "",
+        *table(["Corner", "DVDD (V)", "SLEEP, clock running (nA)", "SLEEP, clock stopped (nA)", "Before EN (uA)",
+                "After READY (uA)", "Power before EN (uW)", "Power after READY (uW)", "Source"], logic_body,
+               [10, 8, 12, 12, 12, 12, 12, 12, 10]),
+        *heading("Logic timing and tests", "-"),
+        f"The rows ``{LOGIC_ROWS[0]}`` and ``{LOGIC_ROWS[1]}`` judge the routed block with one library corner "
+        "loaded at a time, the slow library at 1.08 V and 125 C and the fast one at 1.32 V and -40 C, each with a "
+        "5 % derate on early and late paths and the wiring that OpenRCX extracted in the flow. "
+        f"``{LOGIC_ROWS[2]}`` counts the routing, DRC and antenna violations of the block, ``{LOGIC_ROWS[3]}`` the "
+        "failures of a self-checking Icarus bench against a reference model of the sequence, and "
+        f"``{LOGIC_ROWS[4]}`` the outputs still unknown after reset when every register starts unknown.",
+        "",
+    ]
 
 
 def pair_text(pair, where):
@@ -1179,7 +1425,7 @@ def curves(config):
     ]
 
 
-def render(root, run, core_run, records, gds, area_table, out):
+def render(root, run, core_run, records, gds, area_table, report, out):
     config = load_config(root, CONFIG)
     core_config = load_config(root, CORE_CONFIG)
     for folder, owner in ((run, config), (core_run, core_config)):
@@ -1189,18 +1435,21 @@ def render(root, run, core_run, records, gds, area_table, out):
     found = row_values(config, read_values(values_path), values_path, pending)
     core_found = row_values(core_config, read_values(core_path), core_path, pending)
     model = bench_figures(run, config, MODEL, [name for name, *_ in MODEL_FIGURES])
+    counts = sequence_counts(root)
+    flow = flow_report(report)
     loaded = {name: read_record(records, name) for name in RECORDS}
     corners = [corner["name"] for corner in config.corners]
     if missing := [image for image in IMAGES if not (Path(out).parent / image).is_file()]:
         raise DatasheetError(f"{Path(out).parent}: no {', '.join(missing)}")
 
-    inputs = words([str(run), str(core_run), str(gds), f"the records in {records}"])
+    inputs = words([str(run), str(core_run), str(gds), str(report), f"the records in {records}"])
     lines = [f".. generated by {GENERATOR} from {inputs} by {COMMAND}; do not edit", ""]
     lines += design(config)
-    lines += area(gds, read_area(area_table))
+    lines += area(gds, read_area(area_table), flow, report)
     sources = Sources()
     lines += electrical(root, config, core_config, found, core_found, model, sources)
-    lines += power_down(run, config, found, sources)
+    lines += power_down(run, config, found, sources, counts)
+    lines += sequencer(run, config, found, sources, counts)
     lines += input_rating(loaded["rating"])
     lines += mismatch(loaded["mismatch"], loaded["loopoff"], corners)
     lines += well_range(loaded["junction"])
@@ -1220,11 +1469,13 @@ def main(argv=None):
     parser.add_argument("--records", default="doc", help="the folder of the characterisation records")
     parser.add_argument("--gds", default="build/gds/lna_core.gds")
     parser.add_argument("--area", default="doc/area.csv", help="the estimated area of the parts outside the core")
+    parser.add_argument("--flow-report", default=FLOW_REPORT, help=f"the final report of the routed {SEQUENCER}")
     parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
     try:
-        text = render(args.root, args.run, args.core_run, args.records, args.gds, args.area, args.out)
+        text = render(args.root, args.run, args.core_run, args.records, args.gds, args.area, args.flow_report,
+                      args.out)
     except (DatasheetError, ValueError, OSError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
-"""Datasheet curves of nerveless_lna at the five corners, written to doc/rf_corners.png.
+"""Datasheet curves of nerveless_lna at the five corners, written to doc/rf_corners.png, and the
+wake-up timing diagram, written to doc/wakeup.png.
 
 Gain and S11 come from the rf raw files of the last `signoff run signoff/nerveless_lna.toml`,
-the noise figure from the noise_sweep runs of `make curves`. Run by `make plots`.
+the noise figure from the noise_sweep runs of `make curves`, and the timing diagram from the
+wakeup bench of the same sign-off run at tt. Run by `make plots`.
 """
 
 import argparse
@@ -22,6 +24,9 @@ RF_RUNS = Path("build/signoff/nerveless_lna/spec/rf")
 NOISE_RUNS = Path("build/curves")
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 NETLIST = "extracted core, schematic match, coupling and divider"
+WAKEUP_RAW = Path("build/signoff/nerveless_lna/spec/wakeup/tt/wakeup.raw")
+WAKEUP_TRACES = [("v(en)", "EN"), ("v(bias_en)", "BIAS_EN"), ("v(fast_en)", "FAST_EN"), ("v(ready)", "READY"),
+                 ("v(rfout)", "RFOUT"), ("v(xdut.nw)", "NW")]
 
 
 def rf_curves(folder):
@@ -55,24 +60,39 @@ def nf_curve(folder):
     return f, rf.nf_db(density**2, ac.vectors["v(rfout)"] / v_emf, R_SOURCE, T0)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="doc/plots.py", description="Draw the datasheet curves at the five corners.")
-    parser.add_argument("--rf-runs", type=Path, default=RF_RUNS, help="folder of the rf runs, one CORNER/rf.raw each")
-    parser.add_argument("--noise-runs", type=Path, default=NOISE_RUNS,
-                        help="folder of the make curves runs, CORNER/spec/noise_sweep/CORNER/noise.raw")
-    parser.add_argument("--out", type=Path, default=Path("doc/rf_corners.png"))
-    args = parser.parse_args(argv)
+def rising(time, trace, level):
+    """First time a trace rises through a level, interpolated between samples."""
+    above = trace >= level
+    crossings = np.flatnonzero(~above[:-1] & above[1:])
+    if crossings.size == 0:
+        raise ValueError(f"never rises through {level:g} V")
+    index = crossings[0]
+    step = (level - trace[index]) / (trace[index + 1] - trace[index])
+    return time[index] + step * (time[index + 1] - time[index])
 
+
+def wakeup_traces(path):
+    """Time in us from EN's rise at half its swing, and {vector: volts} of the diagram's traces."""
+    plot = find_plot(read_raw(path), ["time", *(name for name, _ in WAKEUP_TRACES)])
+    if "complex" in plot.flags:
+        raise ValueError(f"{path}: {plot.name} is not a transient")
+    time = plot.vectors["time"]
+    traces = {name: plot.vectors[name] for name, _ in WAKEUP_TRACES}
+    if not all(np.all(np.isfinite(trace)) for trace in (time, *traces.values())):
+        raise ValueError(f"{path}: a vector holds a value that is not finite")
+
+    en = traces["v(en)"]
+    low, high = en.min(), en.max()
+    if high - low <= 0:
+        raise ValueError(f"{path}: v(en) never switches")
     try:
-        curves = {}
-        for corner in CORNERS:
-            f, gain, s11 = rf_curves(args.rf_runs / corner)
-            f_noise, nf = nf_curve(args.noise_runs / corner / "spec" / "noise_sweep" / corner)
-            curves[corner] = (f, gain, s11, f_noise, nf)
-    except (OSError, ValueError) as error:
-        print(f"doc/plots.py: {error}", file=sys.stderr)
-        return 1
+        start = rising(time, en, (low + high) / 2)
+    except ValueError as error:
+        raise ValueError(f"{path}: v(en) {error}") from None
+    return (time - start) * 1e6, traces
 
+
+def draw_corners(curves, out):
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 7.5), sharex=True)
     for corner, (f, gain, s11, f_noise, nf) in curves.items():
         top.plot(f / 1e9, gain, label=corner)
@@ -94,8 +114,60 @@ def main(argv=None):
     top.legend(fontsize=8, ncol=3)
     top.set_title(f"nerveless_lna, {NETLIST}\nrf bench of signoff run, noise_sweep of make curves", fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=90)
-    print(f"wrote {args.out}")
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def draw_wakeup(time, traces, out):
+    figure, axes = plt.subplots(len(WAKEUP_TRACES), 1, figsize=(6, 6.5), sharex=True,
+                                gridspec_kw={"height_ratios": [1, 1, 1, 1, 2, 2]})
+    for panel, (name, label) in zip(axes, WAKEUP_TRACES):
+        panel.plot(time, traces[name], color="k", linewidth=0.8)
+        panel.set_ylabel(f"{label} (V)", fontsize=8)
+        panel.tick_params(labelsize=7)
+        panel.grid(True, color="0.85")
+
+    axes[-1].set_xlabel("time from EN (us)")
+    axes[0].set_title(f"nerveless_lna with lna_wake, wakeup bench of signoff run at tt\n{NETLIST}, "
+                      "lna_wake as its routed gate netlist", fontsize=8)
+    axes[0].set_xlim(time[0], time[-1])
+    figure.align_ylabels(axes)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="doc/plots.py", description="Draw the datasheet curves at the five corners "
+                                     "and the wake-up timing diagram.")
+    parser.add_argument("--rf-runs", type=Path, default=RF_RUNS, help="folder of the rf runs, one CORNER/rf.raw each")
+    parser.add_argument("--noise-runs", type=Path, default=NOISE_RUNS,
+                        help="folder of the make curves runs, CORNER/spec/noise_sweep/CORNER/noise.raw")
+    parser.add_argument("--out", type=Path, default=Path("doc/rf_corners.png"))
+    parser.add_argument("--wakeup-raw", type=Path, default=WAKEUP_RAW, help="raw file of the wakeup bench at tt")
+    parser.add_argument("--wakeup-out", type=Path, default=Path("doc/wakeup.png"))
+    parser.add_argument("--only", choices=["corners", "wakeup"], help="draw one picture, not both")
+    args = parser.parse_args(argv)
+
+    try:
+        curves = {}
+        if args.only != "wakeup":
+            for corner in CORNERS:
+                f, gain, s11 = rf_curves(args.rf_runs / corner)
+                f_noise, nf = nf_curve(args.noise_runs / corner / "spec" / "noise_sweep" / corner)
+                curves[corner] = (f, gain, s11, f_noise, nf)
+        if args.only != "corners":
+            time, traces = wakeup_traces(args.wakeup_raw)
+    except (OSError, ValueError) as error:
+        print(f"doc/plots.py: {error}", file=sys.stderr)
+        return 1
+
+    if args.only != "wakeup":
+        draw_corners(curves, args.out)
+        print(f"wrote {args.out}")
+    if args.only != "corners":
+        draw_wakeup(time, traces, args.wakeup_out)
+        print(f"wrote {args.wakeup_out}")
     return 0
 
 

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -44,10 +45,13 @@ def inputs(tmp_path):
         folder = run / "spec" / "model" / corner
         folder.mkdir(parents=True)
         shutil.copy(CASES / "runs" / f"model.{corner}.command.log", folder / "command.log")
-        for bench, source, name in (("sleep", f"sleep.{corner}.run.log", "run.log"), ("wake", "wake.run.sp", "run.sp")):
+        for bench, source, name in (("sleep", f"sleep.{corner}.run.log", "run.log"), ("wake", "wake.run.sp", "run.sp"),
+                                    ("wakeup", f"wakeup.{corner}.run.log", "run.log")):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             shutil.copy(CASES / "runs" / source, folder / name)
+    (tmp_path / "flow").mkdir()
+    shutil.copy(CASES / "runs" / "flow.6_report.json", tmp_path / "flow" / "6_report.json")
     (run / "spec" / "power" / "tt").mkdir(parents=True)
     shutil.copy(CASES / "runs" / "power.tt.run.log", run / "spec" / "power" / "tt" / "run.log")
     for record in (CASES / "records").iterdir():
@@ -58,11 +62,12 @@ def inputs(tmp_path):
     return tmp_path
 
 
-def generate(inputs):
+def generate(inputs, root=CASES):
     out = inputs / "doc" / "datasheet.rst"
-    status = datasheet.main(["--root", str(CASES), "--run", str(inputs / "run"), "--core-run", str(inputs / "core"),
+    status = datasheet.main(["--root", str(root), "--run", str(inputs / "run"), "--core-run", str(inputs / "core"),
                              "--records", str(inputs / "doc"), "--gds", str(inputs / "lna_core.gds"),
-                             "--area", str(CASES / "area.csv"), "--out", str(out)])
+                             "--area", str(CASES / "area.csv"), "--flow-report", str(inputs / "flow" / "6_report.json"),
+                             "--out", str(out)])
     return status, out
 
 
@@ -145,7 +150,10 @@ def test_datasheet_from_the_cases(inputs):
     # area from the gds at a dbu of 5 nm
     assert table_cells(text, "lna_core, drawn") == ["5,000", "100.0 um x 50.00 um, bounding box of the top cell "
                                                     f"in ``{inputs / 'lna_core.gds'}`` (``make layout``)"]
-    assert table_cells(text, "   * - total")[0] == "about 107,000"
+    assert table_cells(text, "lna_wake, routed")[0] == "10,000"
+    assert "Its core of 3,600 um2 holds 70 standard cells of 1,100 um2, 12 of them flip-flops, and 600 fill cells" \
+        in table_cells(text, "lna_wake, routed")[1]
+    assert table_cells(text, "   * - total")[0] == "about 117,000"
 
     # records
     assert "keeps \\|Vout - VDD/2\\| within 3.00 mV (sf_cold)" in text
@@ -177,15 +185,15 @@ def test_power_down_from_the_cases(inputs):
 
     # known answer: every corner, the rows that judge it and their limits
     after = "Sleep current and wake-up"
-    assert table_cells(text, "   * - tt", after) == ["10.0", "1,010", "1.50", "0.600", "15.0", "1"]
-    assert table_cells(text, "   * - ss_cold", after) == ["1.00", "1,001", "1.60", "0.550", "11.0", "1"]
-    assert table_cells(text, "   * - ff_hot", after) == ["400", "1,400", "1.40", "0.580", "17.0", "1"]
-    assert table_cells(text, "   * - sf_cold", after) == ["3.00", "1,003", "2.20", "0.570", "13.0", "1"]
-    assert table_cells(text, "   * - fs_hot", after) == ["**1,200 missed**", "2,200", "1.70", "0.650", "16.0", "1"]
+    assert table_cells(text, "   * - tt", after) == ["10.0", "1,010", "1.50", "0.600", "15.0", "5, 1"]
+    assert table_cells(text, "   * - ss_cold", after) == ["1.00", "1,001", "1.60", "0.550", "11.0", "5, 1"]
+    assert table_cells(text, "   * - ff_hot", after) == ["400", "1,400", "1.40", "0.580", "17.0", "5, 1"]
+    assert table_cells(text, "   * - sf_cold", after) == ["3.00", "1,003", "2.20", "0.570", "13.0", "5, 1"]
+    assert table_cells(text, "   * - fs_hot", after) == ["**1,200 missed**", "2,200", "1.70", "0.650", "16.0", "5, 1"]
     assert table_cells(text, "   * - Limit", after) == ["at most 100 at tt, at most 1000", "-", "at most 5",
                                                        "at most 2.5", "at least 8", ""]
-    assert f"extracted core, schematic match, coupling and divider, ``signoff run signoff/nerveless_lna.toml`` " \
-           f"(source 1) in {inputs / 'run'}" in text
+    assert "The sleep figures (source 5) and the wake-up figures (source 1) are from ``signoff run " \
+           f"signoff/nerveless_lna.toml`` in {inputs / 'run'}" in text
     assert "at tt it adds 1,000 nA to the sleep current" in text
     assert "REF and G settle within 5.00 mV of VSS and NW and RFOUT within 0.300 mV of VDD" in text
 
@@ -211,6 +219,144 @@ def test_power_down_from_the_cases(inputs):
 
     # a pending row with no value in the run
     assert "- ``logic_bench`` (failures of the sequencer's own bench)" in text
+
+
+def test_sequencer_from_the_cases(inputs):
+    status, out = generate(inputs)
+    assert status == 0
+    text = out.read_text()
+
+    # pins and conditions
+    pins = "The wake-up sequencer lna_wake is delivered with the IP and runs on its own logic supply (DVDD)."
+    assert table_cells(text, "   * - BIAS_EN", pins) == ["output", "to BIAS_EN of nerveless_lna"]
+    assert table_cells(text, "   * - EN", pins)[0] == "input"
+    assert table_cells(text, "   * - Logic supply (DVDD)") == ["1.14 to 1.26 V"]
+    assert table_cells(text, "   * - Clock (CLK)") == ["32 MHz"]
+
+    # counts from the case's rtl, 96 and 24 cycles
+    assert table_rows(text, "Wake-up sequencer")[1:] == [
+        ["SLEEP", "0", "0", "0", "EN and RST_N are both high, through the synchroniser"],
+        ["CHARGE", "1", "1", "0", "after 96 cycles (``N_CHARGE``, 3.00 us)"],
+        ["SETTLE", "1", "0", "0", "after 24 cycles (``N_SETTLE``, 0.750 us)"],
+        ["ON", "1", "0", "1", "EN or RST_N falls"]]
+    assert "READY 120 edges later" in text and "READY follows it by 3.81 to 3.84 us" in text
+    assert f"drawn from ``{inputs / 'run' / 'spec' / 'wakeup' / 'tt' / 'wakeup.raw'}``" in text
+    assert text.index("Sequencer interface") < text.index("Wake-up sequencer\n") < text.index("Input power rating")
+
+    # ready rows, settling from the logs, and a missed margin
+    after = "Wake-up with the sequencer"
+    assert table_cells(text, "   * - tt", after) == ["4.10", "1.50", "2.60", "15.0", "5"]
+    assert table_cells(text, "   * - fs_hot", after) == ["4.10", "4.30", "**-0.200 missed**", "16.0", "5"]
+    assert table_cells(text, "   * - Limit", after) == ["at most 5", "-", "at least 0", "at least 8", ""]
+    assert "READY rises before RFOUT has settled at fs_hot." in text
+
+    # logic supply: power is the current times the corner's dvdd
+    after = "Logic supply"
+    assert table_cells(text, "   * - tt", after) == ["1.2", "40.0", "35.0", "0.0200", "2.50", "0.0240", "3.00", "5"]
+    assert table_cells(text, "   * - ff_hot", after) == ["1.26", "900", "800", "0.500", "3.00", "0.630", "3.78", "5"]
+    assert "not from the power report of the flow" in text
+
+    # sources of the sequencer's rows
+    assert table_cells(text, "   * - 5")[0] == ("extracted core, schematic match, coupling and divider, and lna_wake "
+                                                "as its routed gate netlist on the schematic standard cells, with "
+                                                "estimated wire loads")
+    assert table_cells(text, "(``logic_reset``)")[-1] == "6"
+    assert table_cells(text, "(``logic_slack_slow``)")[-1] == "7"
+    assert table_cells(text, "   * - 7") == ["routed lna_wake, wiring extracted by OpenRCX",
+                                             "``signoff run signoff/nerveless_lna.toml``, flow bench"]
+    assert table_cells(text, "(``ready_margin``)")[1:8] == ["2.60", "2.50", "2.70", "1.90", "**-0.200 missed**",
+                                                            "**-0.200 at fs_hot**", "at least 0"]
+    assert "1.08 V and 125 C" in text and "1.32 V and -40 C" in text
+
+
+def copied_root(tmp_path):
+    root = tmp_path / "root"
+    shutil.copytree(CASES, root)
+    return root
+
+
+def test_wakeup_log_without_the_awake_current_fails(inputs, capsys):
+    log = inputs / "run" / "spec" / "wakeup" / "ff_hot" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("dvdd_awake")))
+    status, out = generate(inputs)
+
+    assert status == 1
+    assert not out.exists()
+    assert "wakeup/ff_hot/run.log: no dvdd_awake_ua" in capsys.readouterr().err
+
+
+def test_sleep_log_without_the_stopped_clock_current_fails(inputs, capsys):
+    log = inputs / "run" / "spec" / "sleep" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("dvdd_stopped_na = 35\n", ""))
+    status, _ = generate(inputs)
+
+    assert status == 1
+    assert "sleep/tt/run.log: no dvdd_stopped_na" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("key", ["finish__design__die__area", "finish__design__instance__count__class:fill_cell"])
+def test_flow_report_without_a_key_fails(inputs, capsys, key):
+    path = inputs / "flow" / "6_report.json"
+    report = json.loads(path.read_text())
+    del report[key]
+    path.write_text(json.dumps(report))
+    status, out = generate(inputs)
+
+    assert status == 1
+    assert not out.exists()
+    assert f"6_report.json: no {key}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("garbled", ['{"finish__design__die__area": ', '{"finish__design__die__area": "10000"}', "[]"])
+def test_garbled_flow_report_fails(inputs, capsys, garbled):
+    path = inputs / "flow" / "6_report.json"
+    if garbled.endswith("}"):
+        report = json.loads(path.read_text())
+        report.update(json.loads(garbled))
+        garbled = json.dumps(report)
+    path.write_text(garbled)
+    status, _ = generate(inputs)
+
+    assert status == 1
+    assert "6_report.json: " in capsys.readouterr().err
+
+
+def test_missing_flow_report_fails(inputs, capsys):
+    (inputs / "flow" / "6_report.json").unlink()
+    status, _ = generate(inputs)
+
+    assert status == 1
+    assert "6_report.json: no such report (make flow writes it)" in capsys.readouterr().err
+
+
+def test_rtl_without_the_settle_count_fails(inputs, tmp_path, capsys):
+    root = copied_root(tmp_path)
+    rtl = root / "rtl" / "lna_wake.sv"
+    rtl.write_text(rtl.read_text().replace("    parameter int N_SETTLE = 24\n", ""))
+    status, _ = generate(inputs, root)
+
+    assert status == 1
+    assert "lna_wake.sv: no parameter N_SETTLE" in capsys.readouterr().err
+
+
+def test_wake_deck_against_another_charge_count_fails(inputs, capsys):
+    for corner in CORNERS:
+        deck = inputs / "run" / "spec" / "wake" / corner / "run.sp"
+        deck.write_text(deck.read_text().replace("tcharge=3u ", "tcharge=2u "))
+    status, _ = generate(inputs)
+
+    assert status == 1
+    assert "the wake bench charges for 64 cycles, rtl/lna_wake.sv for N_CHARGE = 96" in capsys.readouterr().err
+
+
+def test_corner_without_a_logic_supply_fails(inputs, tmp_path, capsys):
+    root = copied_root(tmp_path)
+    limits = root / "signoff" / "nerveless_lna.limits.toml"
+    limits.write_text(limits.read_text().replace("params = {dvdd = 1.26}\n", "", 1))
+    status, _ = generate(inputs, root)
+
+    assert status == 1
+    assert "corner ff_hot has no dvdd parameter" in capsys.readouterr().err
 
 
 def test_wake_deck_without_its_charge_time_fails(inputs, capsys):
@@ -372,3 +518,55 @@ def test_curve_of_a_matched_pad_reads_its_loss(tmp_path):
 def test_curve_without_a_noise_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plots.nf_curve(tmp_path)
+
+
+def run_wakeup_deck(folder, text=None):
+    deck = folder / "wakeup.cir"
+    deck.write_text(text if text is not None else (CASES / "wakeup.cir").read_text())
+    result = subprocess.run(["ngspice", "-b", "wakeup.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "wakeup.raw"
+
+
+def test_wakeup_traces_start_at_the_rise_of_en(tmp_path):
+    time, traces = plots.wakeup_traces(run_wakeup_deck(tmp_path))
+
+    assert time[0] == pytest.approx(-1.1)
+    assert plots.rising(time, traces["v(bias_en)"], 0.6) == pytest.approx(0.15, abs=1e-9)
+    assert plots.rising(time, traces["v(ready)"], 0.6) == pytest.approx(4.1, abs=1e-9)
+    assert traces["v(xdut.nw)"][-1] == pytest.approx(1.2 - 0.33 * 1.2)
+
+
+def test_wakeup_diagram_is_a_small_png(tmp_path):
+    raw = run_wakeup_deck(tmp_path)
+    out = tmp_path / "wakeup.png"
+    assert plots.main(["--only", "wakeup", "--wakeup-raw", str(raw), "--wakeup-out", str(out)]) == 0
+
+    data = out.read_bytes()
+    assert data.startswith(b"\x89PNG")
+    assert len(data) < 100_000
+
+
+def test_wakeup_raw_without_the_well_fails(tmp_path, capsys):
+    text = (CASES / "wakeup.cir").read_text().replace(" v(xdut.nw)", "")
+    raw = run_wakeup_deck(tmp_path, text)
+    with pytest.raises(ValueError, match=r"no plot holds .*v\(xdut.nw\)"):
+        plots.wakeup_traces(raw)
+
+    out = tmp_path / "wakeup.png"
+    assert plots.main(["--only", "wakeup", "--wakeup-raw", str(raw), "--wakeup-out", str(out)]) == 1
+    assert not out.exists()
+    assert "v(xdut.nw)" in capsys.readouterr().err
+
+
+def test_wakeup_raw_where_en_stays_low_fails(tmp_path):
+    text = (CASES / "wakeup.cir").read_text().replace("pwl(0 0 1u 0 1.2u 1.2)", "0")
+    with pytest.raises(ValueError, match=r"v\(en\) never switches"):
+        plots.wakeup_traces(run_wakeup_deck(tmp_path, text))
+
+
+def test_missing_wakeup_raw_fails(tmp_path, capsys):
+    out = tmp_path / "wakeup.png"
+    assert plots.main(["--only", "wakeup", "--wakeup-raw", str(tmp_path / "wakeup.raw"), "--wakeup-out", str(out)]) == 1
+    assert not out.exists()
+    assert "wakeup.raw: no such raw file" in capsys.readouterr().err

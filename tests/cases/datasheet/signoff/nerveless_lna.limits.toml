@@ -7,6 +7,7 @@ name = "tt"
 process = "tt"
 vdd = 1.2
 temp = 27
+params = {dvdd = 1.2}
 
 [[corner]]
 name = "ss_cold"
@@ -16,6 +17,7 @@ temp = 0
 res = "wcs"
 cap = "wcs"
 hbt = "wcs"
+params = {dvdd = 1.14}
 
 [[corner]]
 name = "ff_hot"
@@ -25,18 +27,21 @@ temp = 85
 res = "bcs"
 cap = "bcs"
 hbt = "bcs"
+params = {dvdd = 1.26}
 
 [[corner]]
 name = "sf_cold"
 process = "sf"
 vdd = 1.14
 temp = 0
+params = {dvdd = 1.14}
 
 [[corner]]
 name = "fs_hot"
 process = "fs"
 vdd = 1.26
 temp = 85
+params = {dvdd = 1.26}
 
 [[spec]]
 name = "gain"
@@ -128,3 +133,55 @@ figure = "logic.failures"
 max = 0
 corners = ["tt"]
 about = "failures of the sequencer's own bench"
+
+[[spec]]
+name = "logic_reset"
+figure = "logic.unknown_outputs"
+max = 0
+corners = ["tt"]
+about = "outputs still unknown after reset"
+
+[[spec]]
+name = "logic_slack_slow"
+figure = "flow.slack_slow_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+about = "worst slack at the slow library corner"
+
+[[spec]]
+name = "logic_slack_fast"
+figure = "flow.slack_fast_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+about = "worst slack at the fast library corner"
+
+[[spec]]
+name = "logic_routed"
+figure = "flow.violations"
+max = 0
+corners = ["tt"]
+about = "violations of the routed sequencer"
+
+# wake-up with the sequencer
+[[spec]]
+name = "ready_time"
+figure = "wakeup.ready_us"
+max = 5
+unit = "us"
+about = "time from EN until READY"
+
+[[spec]]
+name = "ready_margin"
+figure = "wakeup.ready_margin_us"
+min = 0
+unit = "us"
+about = "READY time less the settling time"
+
+[[spec]]
+name = "wakeup_function"
+figure = "wakeup.gain_db"
+min = 8
+unit = "dB"
+about = "gain of a tone after READY"

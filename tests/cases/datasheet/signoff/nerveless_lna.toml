@@ -37,3 +37,16 @@ deck = "benches/sleep.sp"
 name = "wake"
 deck = "benches/wake.sp"
 post = "python3 -m lna.post tran"
+
+[[bench]]
+name = "wakeup"
+deck = "benches/wakeup.sp"
+post = "python3 -m lna.post tran"
+
+[[bench]]
+name = "flow"
+command = "bash flow/timing.sh"
+
+[[bench]]
+name = "logic"
+command = "bash rtl/tb/run.sh"

@@ -2,6 +2,8 @@
 
 nerveless-lna is a 2.4 GHz low-noise amplifier for the receiver of a BLE-class radio on IHP SG13G2. A complementary inverter of sg13_lv devices amplifies the signal from a 50 ohm port through an L-section match. Its output DC level is held at VDD/2 by replica bias: a scaled replica of the inverter shares the PMOS n-well (NW) of the main stage, and an error amplifier drives that well so that the replica output sits at VDD/2. The well idles forward-biased about 0.4 V below VDD, so the loop can strengthen or weaken the PMOS. Nothing but the mixer touches the RF output. The technique follows "Replica-Based Automatic Bias Circuit for a Low-Voltage LNA" (Ceolin and Severo), sections II and III, moved from 0.4 V to a 1.2 V rail.
 
+The IP sleeps when the radio drops its enable and wakes in a fixed sequence. A small clocked sequencer, lna_wake, on its own logic supply DVDD, turns the radio's EN into the two control lines of the analog part (BIAS_EN and FAST_EN) and a READY flag for the radio.
+
 ```
              lna_match      lna_coupling     lna_core (drawn)
 RFIN --C1--+-- M --Cc--+-- G ----------+---- main inverter (8 units) ---------- RFOUT --> mixer
@@ -15,6 +17,14 @@ VSS --Rbot--+                               |  ^ IBIAS, 1 uA
                                             +--> CTRL ---------------------> NW
 ```
 
+```
+           DVDD domain                              VDD domain
+CLK ---->+------------+-- BIAS_EN --> lna_core receiver: bias, loop and well on; BIAS_OFF --> divider header
+RST_N -->|  lna_wake  |-- FAST_EN --> lna_core receiver: G to REF bypass across Rg
+EN ----->| (rtl/, SV) |
+         +------------+-- READY --> radio
+```
+
 ## Ports
 
 | Port | Function |
@@ -24,6 +34,16 @@ VSS --Rbot--+                               |  ^ IBIAS, 1 uA
 | VDD | 1.14 to 1.26 V supply |
 | VSS | ground |
 | IBIAS | 1 uA bias current, sourced from VDD into an NMOS diode |
+| CLK | 32 MHz clock from the radio's crystal, at DVDD levels |
+| RST_N | asynchronous reset of the sequencer, active low |
+| EN | enable from the radio, active high; low puts the IP to sleep at once, with no clock edge |
+| READY | to the radio, high once RFOUT has settled |
+| DVDD | 1.14 to 1.26 V logic supply of lna_wake |
+
+Inside the IP, lna_wake drives the two control inputs of nerveless_lna:
+
+| Port | Function |
+|---|---|
 | BIAS_EN | power-down control, active high: bias, divider and loop on |
 | FAST_EN | fast-charge control, active high: bypass across Rg closed |
 
@@ -38,6 +58,7 @@ VSS --Rbot--+                               |  ^ IBIAS, 1 uA
 | lna_receiver | a long pull-down NMOS on the enable line and two inverters on VDD, giving the power-down level and its complement |
 | lna_core | lna_array, the 31 fF NMOS gate shunt on G, lna_erramp, a receiver for BIAS_EN and one for FAST_EN, and the G to REF bypass (a transmission gate), drawn as one cell by `layout/core.py`; ports G REF RFOUT OUTR SENSE CTRL NW IBIAS BIAS_EN FAST_EN BIAS_OFF VDD VSS |
 | lna_divider | two 120 kohm rppd resistors, a PMOS header from VDD with its gate on BIAS_OFF, and a 2 pF decoupling cap_cmim; schematic |
+| lna_wake | the wake-up sequencer, synthesisable SystemVerilog in `rtl/lna_wake.sv`, routed by the kit's stock OpenROAD flow (`make flow`); twelve flip-flops and 57 other cells on DVDD |
 | nerveless_lna | top level: OUTR joined to SENSE and CTRL to NW, BIAS_OFF from the core to the divider's header, with the estimated loads of the wires outside the core |
 
 Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside it. The unit finger pair of the array is repeated as separate instances because ngspice can drop `m=` on a subcircuit, and copies made with `m` share one mismatch draw. OUTR and SENSE, and CTRL and NW, are separate ports of the core, so that a bench can break the loop or read the well current at the join.
