@@ -5,7 +5,7 @@ export MPLBACKEND := Agg
 
 CONFIG := signoff/nerveless_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := tran rf noise power dcout loop startup sleep wake
+TT_BENCHES := tran rf noise power dcout loop startup sleep wake wakeup logic flow
 
 # a python with the klayout module: the venv's, else set LAYOUT_PYTHON (for example to $$PYTHON_EXE)
 LAYOUT_PYTHON ?= $(PYTHON)
@@ -13,7 +13,7 @@ LAYOUT_PYTHON ?= $(PYTHON)
 .PHONY: sim budget plots split layout test pytest signoff venv clean
 
 # every bench runs on the extracted core, and the target fails afterwards if any row was missed
-sim: $(VENV)/ok layout
+sim: $(VENV)/ok layout gates
 	@status=0; \
 	for bench in $(TT_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
@@ -40,7 +40,7 @@ layout: $(VENV)/ok
 		{ echo "make layout: $(LAYOUT_PYTHON) has no klayout module; set LAYOUT_PYTHON"; exit 1; }
 	$(LAYOUT_PYTHON) layout/core.py build/gds/lna_core.gds
 
-test: pytest layout signoff
+test: pytest layout gates signoff
 
 pytest: $(VENV)/ok
 	$(PYTHON) -m pytest -q tests
@@ -303,7 +303,28 @@ GATES_FLOW := build/flow/results/ihp-sg13g2/lna_wake/base
 .PHONY: gates
 
 # the routed sequencer on the kit's standard-cell SPICE, for the sleep and wakeup benches
-gates: build/gates/lna_wake.sp
+gates: $(VENV)/ok flow
+	$(PYTHON) -m lna.gates --verilog $(GATES_FLOW)/6_final.v --odb $(GATES_FLOW)/6_final.odb --out build/gates/lna_wake.sp
 
-build/gates/lna_wake.sp: $(GATES_FLOW)/6_final.v $(GATES_FLOW)/6_final.odb lna/gates.py $(VENV)/ok
-	$(PYTHON) -m lna.gates --verilog $(GATES_FLOW)/6_final.v --odb $(GATES_FLOW)/6_final.odb --out $@
+WAKEUP_CASES := runs/wakeup.toml
+WAKEUP_RUNS := build/wakeup-cases
+WAKEUP_DOC := doc/wakeup_cases.rst
+# bench:corner pairs: the supply and EN cases at the corners that stress them, and the wakeup bench
+# with DVDD at one end of its range against VDD at the other
+WAKEUP_CASE_RUNS := wakeup_toggle:tt wakeup_vddlate:ss_cold wakeup_nodvdd:tt wakeup_nodvdd:ff_hot \
+	wakeup:tt_dvdd_low wakeup:tt_dvdd_high wakeup:ss_cold_dvdd_high wakeup:ff_hot_dvdd_low
+WAKEUP_CASE_JOBS := 7
+
+.PHONY: wakeup-cases
+
+# every case in a folder of its own, WAKEUP_CASE_JOBS at a time; the record is written before a
+# crashed or empty run fails the target
+wakeup-cases: $(VENV)/ok layout gates
+	@rm -rf $(WAKEUP_RUNS); mkdir -p $(WAKEUP_RUNS); \
+	for pair in $(WAKEUP_CASE_RUNS); do \
+		bench=$${pair%%:*}; corner=$${pair##*:}; run=$(WAKEUP_RUNS)/$$bench.$$corner; \
+		echo "{ signoff sim $(WAKEUP_CASES) $$bench --corner $$corner --samples 0 -j 1 --out $$run; echo \$$? > $$run.rc; } > $$run.log 2>&1"; \
+	done | xargs -P $(WAKEUP_CASE_JOBS) -I{} sh -c '{}'; \
+	$(PYTHON) -m lna.crossings $(WAKEUP_CASES) --runs $(WAKEUP_RUNS) --out $(WAKEUP_DOC) --title "Wake-up cases" \
+		--command "make wakeup-cases" --pairs "$(WAKEUP_CASE_RUNS)" --benches "$(sort $(foreach pair,$(WAKEUP_CASE_RUNS),$(firstword $(subst :, ,$(pair)))))" \
+		--corners "$(sort $(foreach pair,$(WAKEUP_CASE_RUNS),$(lastword $(subst :, ,$(pair)))))"

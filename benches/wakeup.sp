@@ -6,17 +6,21 @@
 xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
 xlogic clk rst_n en bias_en fast_en ready dvdd 0 lna_wake
 
-* both supplies are ideal sources; in trial runs with 0.5 ohm and 1 nH from the source and 10 pF beside
-* each pin, or with the DVDD pair damped or left out, ngspice stopped with a timestep too small on RFIN
-* at some clock edge after EN, and the undamped DVDD pair rang at 1.6 GHz after every clock edge
+* VDD as in the other benches; DVDD through its bond wire with the SoC's decoupling beside the pin,
+* the wire damped by 20 ohm across it (Q of 2) for the loss of package and decoupling, because the
+* bare 1 nH and 10 pF ring at 1.6 GHz with a Q of 20 after every clock edge
 vvdd vdd 0 pwl(0 0 1u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vdvdd dvdd_source 0 pwl(0 0 1u {dvdd})
+rdvdd dvdd_source dvdd_wire 0.5
+ldvdd dvdd_wire dvdd 1n
+rdamp dvdd_wire dvdd 20
+cdvdd dvdd 0 10p
 
 * RST_N is low from time zero, because the flops have no defined state at the operating point
-* the clock runs from just before RST_N rises until the end of the awake window (178 cycles) and
-* then stops, because each cycle of the transistor-level logic costs seconds of simulation; in ON
-* the registers hold without edges, so the tone and the final level are taken with the clock stopped
-.param fclk=32e6 ten=2u tclk={ten-0.29u} trst={ten-0.27u} nclk=178 tedge=0.2n
+* the clock runs from just before RST_N rises to 0.4 us past READY (150 cycles) and then stops,
+* because each cycle of the transistor-level logic costs seconds of simulation; in ON the registers
+* hold without edges, so the tone and the final level are taken with the clock stopped
+.param fclk=32e6 ten=2u tclk={ten-0.29u} trst={ten-0.27u} nclk=150 tedge=0.2n
 vclk clk_drive 0 pulse(0 {dvdd} {tclk} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} {nclk})
 rclk clk_drive clk 300
 vrst rst_drive 0 pwl(0 0 {trst} 0 {trst+tedge} {dvdd})
@@ -47,9 +51,13 @@ vmark mark 0 pulse(0 1 {ttone} 1p 1p {0.5/(16*ftone)} {1/(16*ftone)} {16*ncycles
 rmark mark 0 1k
 
 .control
-save v(rfout) v(emf) v(en) v(ready) v(bias_en) v(fast_en) i(vdvdd)
-tran 10n 12u 0 10n
+save v(rfout) v(emf) v(en) v(ready) v(bias_en) v(fast_en) i(vdvdd) xdut.nw
+
+* the step is held to 1 ns: with 10 ns or 2 ns allowed between clock edges, ngspice stopped with a
+* timestep too small on a rising clock edge at ss_cold and ff_hot in trial runs
+tran 10n 12u 0 1n
 write tran.raw v(rfout) v(emf)
+write wakeup.raw v(en) v(bias_en) v(fast_en) v(ready) v(rfout) xdut.nw
 
 * the times below are absolute and follow ten, nclk and ttone above
 
@@ -84,7 +92,7 @@ let ready_margin_us = ready_us - settle_us
 * logic supply over 8 clock periods, asleep with RST_N high and awake after READY
 let dvdd_current = -i(vdvdd)
 meas tran dvdd_asleep_a avg dvdd_current from=1.75u to=2u
-meas tran dvdd_awake_a avg dvdd_current from=7u to=7.25u
+meas tran dvdd_awake_a avg dvdd_current from=6.15u to=6.4u
 let dvdd_asleep_ua = dvdd_asleep_a*1e6
 let dvdd_awake_ua = dvdd_awake_a*1e6
 print ready_us settle_us ready_margin_us bias_en_ns charge_us dvdd_asleep_ua dvdd_awake_ua

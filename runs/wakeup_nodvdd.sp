@@ -15,7 +15,7 @@ rdamp dvdd_wire dvdd 20
 cdvdd dvdd 0 10p
 
 * EN high from ten with IBIAS off, then IBIAS on from ten + 6 us; the clock runs throughout
-.param fclk=32e6 ten=4u tclk={1.71u+1.3n} tedge=0.2n
+.param fclk=32e6 ten=4u tclk=1.71u tedge=0.2n
 vclk clk_drive 0 pulse(0 {dvdd} {tclk} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 rclk clk_drive clk 300
 vrst rst_drive 0 pwl(0 0 1.73u 0 {1.73u+tedge} {dvdd})

@@ -16,7 +16,7 @@ cdvdd dvdd 0 10p
 
 * EN rises at ten, drops for 0.5 us at 1.5 us into CHARGE, rises at ten2, drops for 0.2 us at
 * 0.4 us into SETTLE and rises for good at ten3; IBIAS follows EN as the radio's bias would
-.param fclk=32e6 ten=2u ten2=4u ten3=7.7u tclk={ten-0.29u+1.3n} trst={ten-0.27u} nclk=330 tedge=0.2n
+.param fclk=32e6 ten=2u ten2=4u ten3=7.7u tclk={ten-0.29u} trst={ten-0.27u} nclk=330 tedge=0.2n
 vclk clk_drive 0 pulse(0 {dvdd} {tclk} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} {nclk})
 rclk clk_drive clk 300
 vrst rst_drive 0 pwl(0 0 {trst} 0 {trst+tedge} {dvdd})
@@ -48,7 +48,7 @@ rmark mark 0 1k
 
 .control
 save v(rfout) v(emf) v(en) v(ready) v(bias_en) v(fast_en)
-tran 10n 17.7u 0 10n
+tran 10n 17.7u 0 1n
 write tran.raw v(rfout) v(emf)
 
 * the times below are absolute and follow ten, ten2, ten3 and ttone above

@@ -105,3 +105,39 @@ def test_table_reads_escaped_bars(tmp_path):
                      r"| \|Vout\| | at most 15 | 1.5 | mV | tt | 1.5 | 1.5 | met on the schematic |" "\n")
 
     assert crossings.read_table(table) == {"|Vout|": "met on the schematic"}
+
+
+def test_title_names_the_record(runs, tmp_path):
+    out = tmp_path / "cases.rst"
+    status = crossings.main(["crossings.toml", "--root", str(CASES), "--runs", str(runs), "--out", str(out),
+                             "--benches", "rf", "--corners", "cold", "--date", "2000-01-02",
+                             "--title", "Wake-up cases", "--command", "make wakeup-cases"])
+
+    assert status == 0
+    text = out.read_text()
+    assert text.splitlines()[3:5] == ["Wake-up cases", "============="]
+    assert "Corner crossings" not in text
+    assert "``make wakeup-cases``" in text
+
+
+def test_pairs_leave_the_other_cells_not_run(runs, tmp_path):
+    out = tmp_path / "cases.rst"
+    status = crossings.main(["crossings.toml", "--root", str(CASES), "--runs", str(runs), "--out", str(out),
+                             "--benches", "rf loop", "--corners", "hot cold", "--pairs", "rf:cold loop:hot",
+                             "--date", "2000-01-02"])
+
+    text = out.read_text()
+    assert status == 0
+    assert table_cells(text, "``gain``") == ["at least 8", "dB", "not run", "15.3 met"]
+    assert table_cells(text, "``loop_phase_margin``") == ["at least 55", "deg", "85.7 met", "not run"]
+    assert "a cell marked not run was left out of the runs" in text
+    assert "Misses and missing values" not in text
+
+
+def test_pair_outside_the_lists_is_refused(runs, tmp_path):
+    out = tmp_path / "cases.rst"
+    status = crossings.main(["crossings.toml", "--root", str(CASES), "--runs", str(runs), "--out", str(out),
+                             "--benches", "rf", "--corners", "cold", "--pairs", "rf:hot"])
+
+    assert status == 1
+    assert not out.exists()
