@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, and rows 14 to 18 the review of the plan for the power-down and wake-up. Rows 16 to 18, and the READY part of row 15, are covered by the benches of the wake-up sequencer lna_wake, which is not built yet, so they stay open. Figures are from the extracted core with the match, coupling and divider as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, and rows 14 to 18 the review of the plan for the power-down and wake-up. Rows 15 to 18 are covered by the benches of the wake-up sequencer lna_wake and by the wake-up cases outside CI (``make wakeup-cases``, ``doc/wakeup_cases.rst``). Figures are from the extracted core with the match, coupling and divider as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -86,19 +86,19 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - One fixed count cannot put READY within 1 us of the settled output at every corner, and the wake-up is set by the divider's time constant, not by the loop: ss_cold needs the bypass closed for 8.1 time constants (2.45 us) before A0 times the error left on REF is under 5 mV.
      - serious
      - FAST_EN closes a transmission gate across Rg (NMOS 1 um, PMOS 2 um, 27 kohm at ss_cold in the same run), so REF and G charge together, for 3 us (96 cycles at 32 MHz). The gate is small so that the charge it leaves on G when it opens is a few fC. The target is READY at most 5 us after EN and never before the output is within 5 mV.
-     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The largest current through the CTRL to NW join is 0.64 uA (fs_hot). READY comes from lna_wake, not built yet.
+     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The largest current through the CTRL to NW join is 0.64 uA (fs_hot). With the routed lna_wake acting (wakeup bench), READY comes 4.09 us after EN at every corner, 1.78 us (sf_cold) to 2.57 us (ff_hot) after RFOUT is within 5 mV for good (rows ``ready_time`` and ``ready_margin``), and the tone after READY has 11.2 dB of gain at ss_cold (row ``wakeup_function``).
    * - 16
      - Going to sleep needed clock edges: the radio drops EN and stops its crystal within the synchroniser and state edges, the state stays ON and the part draws 366 uA for the whole sleep.
      - serious
      - EN low clears every register of lna_wake asynchronously, and is released through a two-flop synchroniser like RST_N. Waking stays synchronous.
-     - The Icarus case with CLK stopped one cycle after EN falls, every output 0 with no further edge. Open: lna_wake is not built yet.
+     - Row ``logic_bench`` (logic bench): EN falling in each state with CLK stopped one cycle later, every output 0 with no further edge, among 6015 checks with no failure. The planted fault ``en_clear_on_clock``, which takes EN through the synchroniser as data, is caught by it. In the sleep bench EN falls in CHARGE and BIAS_EN follows within 1.2 ns at every corner with the clock running.
    * - 17
      - READY does not see VDD: at ss_cold, with VDD ramping 3 us after EN, the analog part starts without the bypass (10.0 us) while READY has been 1 since about 2.6 us.
      - minor
      - Interface rule: EN may be asserted only while VDD is within its range, and must be dropped before VDD goes. The README and the datasheet state it.
-     - The whole-circuit wake-up case with VDD ramping after EN. Open: lna_wake is not built yet.
+     - Case ``wakeup_vddlate`` at ss_cold (``make wakeup-cases``, ``doc/wakeup_cases.rst``): with VDD ramping in 1 us from 3 us after EN, READY rises 4.09 us after EN and RFOUT is within 5 mV for good 13.1 us after EN, so READY comes 9.0 us early, as the finding says. Its row ``vdd_late_ready_margin`` is marked missed there on purpose; the interface rule stands in the README and the datasheet.
    * - 18
      - ngspice's d_cosim bridges are ideal and have no DVDD, so the unpowered-sequencer case, the supply ramps in either order and DVDD at 1.14 V against VDD at 1.26 V cannot be run with it.
      - minor
      - The logic enters the wake-up bench as the routed gate netlist on the kit's standard-cell SPICE, powered from DVDD through a source impedance. Each receiver in lna_core has a pull-down on its input (0.15 um by 10 um, at most 2.4 uA from a driven line, at ff_hot), so an unpowered sequencer leaves the part asleep.
-     - The whole-circuit wake-up bench at every corner and the DVDD crossings outside CI. Open: lna_wake is not built yet.
+     - Rows ``ready_time``, ``ready_margin`` and ``wakeup_function`` (wakeup bench, routed lna_wake on DVDD through 0.5 ohm and 1 nH) at every corner. Cases of ``make wakeup-cases`` (``doc/wakeup_cases.rst``): with DVDD held at 0 V and EN, RST_N and CLK driven, BIAS_EN and FAST_EN stay within 1.1 mV of VSS and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. DVDD at 1.26 V against VDD at 1.14 V at ss_cold, and at 1.14 V against 1.26 V at ff_hot, give READY 4.09 us after EN, 2.35 and 2.57 us after RFOUT has settled, and 11.2 and 17.1 dB of gain after it. At tt, DVDD at 1.14 V against VDD at 1.26 V and the reverse give READY 2.31 and 2.32 us after RFOUT has settled, with 16.2 and 14.5 dB of gain. The wakeup bench was not run at the nine crossing corners of ``doc/crossings.rst``.

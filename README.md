@@ -84,12 +84,20 @@ Every figure below is from the extracted core with the match, coupling and divid
 | wake-up, BIAS_EN rising to RFOUT within 5 mV (wake) | at most 5 us | 1.69 us | sf_cold | 2.22 us |
 | current through the CTRL to NW join while waking (wake) | at most 2.5 uA | 0.59 uA | fs_hot | 0.64 uA |
 | gain of a -40 dBm tone after the wake-up (wake) | at least 8 dB | 15.4 dB | ss_cold | 11.2 dB |
+| READY after EN, routed sequencer acting (wakeup) | at most 5 us | 4.09 us | ss_cold | 4.09 us |
+| READY less RFOUT's settling within 5 mV (wakeup) | at least 0 us | 2.31 us | sf_cold | 1.78 us |
+| gain of a -40 dBm tone after READY (wakeup) | at least 8 dB | 15.4 dB | ss_cold | 11.2 dB |
+| failures of the sequencer's self-checking bench (logic) | 0 | 0 | once, in Icarus | |
+| outputs unknown after reset (logic) | 0 | 0 | once, in Icarus | |
+| worst slack at the slow library corner, 5 % derate (flow) | at least 0 ns | | slow only | 0.301 ns |
+| worst slack at the fast library corner, 5 % derate (flow) | at least 0 ns | | fast only | 0.127 ns |
+| routing DRC and antenna violations (flow) | 0 | 0 | routed once | |
 
-The sleep and wake rows are the project's own, for the power-down below. Of the stretch figures at tt, the S11 of -14.9 dB (at most -10 dB) is met and the noise figure of 5.09 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md` and its three attempt records): over 300 samples (`make mismatch`) it reads 68.2 mV, and the three attempts are recorded in `doc/notes/dc-sigma-attempt-1.md` to `-3.md`. Over the same 300 seeds (`make mismatch`, `doc/mismatch.csv`) the gain has a sigma of 0.074 dB at tt (mean 15.44 dB, 15.21 to 15.64 dB) and 0.12 dB at ss_cold (mean 11.25 dB, 10.95 to 11.59 dB), and the noise figure a sigma of 0.019 dB at tt and 0.039 dB at ss_cold, so the mismatch moves the DC level and hardly the RF figures. The loaded Q of the match is 3.78 at tt and 3.87 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 90.5 fF at tt (core_c_gate_ff of the model bench), main stage with its Miller part and the gate shunt. The core alone holds its output within 0.8 mV of VDD/2 at every corner of its own configuration (row core_dc_error of `signoff/lna_core.toml`). The model agrees with the transistors within 0.05 dB of gain at every corner (row model_gain, below).
+The sleep, wake and wakeup rows are the project's own, for the power-down and the sequencer below, and the logic and flow rows are the specification's rows for the sequencer. Of the stretch figures at tt, the S11 of -14.9 dB (at most -10 dB) is met and the noise figure of 5.09 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md` and its three attempt records): over 300 samples (`make mismatch`) it reads 68.2 mV, and the three attempts are recorded in `doc/notes/dc-sigma-attempt-1.md` to `-3.md`. Over the same 300 seeds (`make mismatch`, `doc/mismatch.csv`) the gain has a sigma of 0.074 dB at tt (mean 15.44 dB, 15.21 to 15.64 dB) and 0.12 dB at ss_cold (mean 11.25 dB, 10.95 to 11.59 dB), and the noise figure a sigma of 0.019 dB at tt and 0.039 dB at ss_cold, so the mismatch moves the DC level and hardly the RF figures. The loaded Q of the match is 3.78 at tt and 3.87 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 90.5 fF at tt (core_c_gate_ff of the model bench), main stage with its Miller part and the gate shunt. The core alone holds its output within 0.8 mV of VDD/2 at every corner of its own configuration (row core_dc_error of `signoff/lna_core.toml`). The model agrees with the transistors within 0.05 dB of gain at every corner (row model_gain, below).
 
 The power-down devices moved the match. Against the design before them, the worst in-band S11 went from -8.97 to -8.42 dB at ss_cold and from -8.92 to -9.55 dB at ff_hot, and from -16.6 to -14.9 dB at tt, so the tuning now sits about 1 dB off the centre between ss_cold and ff_hot. At the crossings that move the cap corner against the transistors, which are the closest cases, it stays centred (-7.7 dB at ss_bcs and at ff_wcs, `doc/crossings.rst`), and every S11 row is met, so the match was not retuned.
 
-At the crossings of the corners (`make crossings`, `doc/crossings.rst`, nine corners), all 90 figures of the rf, noise, dcout, loop, startup, sleep and wake benches hold on the extracted core. The closest are a noise figure of 6.74 dB at ss, 1.14 V and 85 C, an S11 of -7.7 dB at ss transistors with bcs passives and at ff with wcs, a DC error of 4.9 mV and a wake-up of 2.54 us at sf, 1.14 V and 85 C, and a sleep current of 341 nA at ff, 1.14 V and 85 C. The sleep runs were repeated with the same command after the typical-corner sleep row got a label of its own, because two rows of one label had hidden each other's verdict in the record.
+At the crossings of the corners (`make crossings`, `doc/crossings.rst`, nine corners), all 90 figures of the rf, noise, dcout, loop, startup, sleep and wake benches hold on the extracted core. The closest are a noise figure of 6.74 dB at ss, 1.14 V and 85 C, an S11 of -7.7 dB at ss transistors with bcs passives and at ff with wcs, a DC error of 4.9 mV and a wake-up of 2.54 us at sf, 1.14 V and 85 C, and a sleep current of 341 nA at ff, 1.14 V and 85 C. The sleep runs were repeated with the same command after the typical-corner sleep row got a label of its own, because two rows of one label had hidden each other's verdict in the record. These crossing runs were made before the sleep bench gained the sequencer, and were not repeated with it. The wakeup bench was not run at these nine corners; its supply cases are in `doc/wakeup_cases.rst`.
 
 The power bench reads 365 uA from the supply at tt: 359 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.07 nA of n-well junction current through the CTRL to NW join (extracted core). The BIAS_EN pull-down draws 2.3 uA from the sequencer's supply, which is not part of the VDD figure. Inside the core, `make split` (a `--schematic` run of the schematic core) gives 197 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone rhigh of about 300 kohm reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
 
@@ -144,7 +152,7 @@ At 85 C the deepest forward bias in operation is the idle point at fs_hot, 0.574
 
 ### Power-down and wake-up
 
-The IP sleeps on BIAS_EN and wakes in a defined sequence that a small clocked sequencer (lna_wake, on its own logic supply) will drive. Both control lines are active-high and enter lna_core through a receiver on VDD with a pull-down on its input, so an unpowered sequencer leaves the part asleep, and every switch gate sees full VDD whatever the logic supply is.
+The IP sleeps on BIAS_EN and wakes in a defined sequence that the clocked sequencer lna_wake, on its own logic supply DVDD, drives from the radio's EN. Both control lines are active-high and enter lna_core through a receiver on VDD with a pull-down on its input, so an unpowered sequencer leaves the part asleep, and every switch gate sees full VDD whatever the logic supply is.
 
 | State | BIAS_EN | FAST_EN | What the core does |
 |---|---|---|---|
@@ -152,7 +160,7 @@ The IP sleeps on BIAS_EN and wakes in a defined sequence that a small clocked se
 | charging | 1 | 1 | bias and divider on; the bypass across Rg lets REF and G charge together from the divider, and the loop pulls NW down from VDD |
 | on | 1 | 0 | the bypass is open and the charge it leaves on G decays through Rg |
 
-The wake bench drives BIAS_EN and FAST_EN together at time zero through 2 kohm from sources at the logic supply, switches IBIAS on with them, opens the bypass 3 us later (96 cycles of a 32 MHz clock, the divider's 8.1 time constants at ss_cold with margin), and sends a burst of a -40 dBm tone at 2.44 GHz at 6 us. The sleep bench powers up awake, drops BIAS_EN and reads the VDD current 30 us later from the transient, with IBIAS switched off and again with it left on. Figures from `signoff run signoff/nerveless_lna.toml` on the extracted core:
+The wake bench is the analog part's own: it drives BIAS_EN and FAST_EN together at time zero through 2 kohm from sources at the logic supply, switches IBIAS on with them, opens the bypass 3 us later (96 cycles of a 32 MHz clock, the divider's 8.1 time constants at ss_cold with margin), and sends a burst of a -40 dBm tone at 2.44 GHz at 6 us. The sleep bench runs the routed sequencer: EN wakes the part and falls halfway through CHARGE, and the VDD current is read 20 us later from the transient, with IBIAS switched off and again with it left on. Figures from `signoff run signoff/nerveless_lna.toml` on the extracted core:
 
 | Corner | VDD current asleep, IBIAS off | IBIAS left on | Wake-up to within 5 mV | Largest CTRL to NW current | Gain after wake-up |
 |---|---|---|---|---|---|
@@ -164,7 +172,48 @@ The wake bench drives BIAS_EN and FAST_EN together at time zero through 2 kohm f
 
 The limits are 100 nA at tt and 1000 nA at every corner asleep, 5 us to wake, 2.5 uA through the join (a quarter of the sink) and 8 dB of gain. At every corner the output is settled before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. Without the bypass the wake-up would be set by the bias loop's start-up, for which the nearest run is the start-up after a 1 us supply ramp (startup bench), 4.7 to 10.1 us over the corners; no wake-up without the bypass was run. The BIAS_EN pull-down draws 2.3 uA from the sequencer's output while awake (power bench, tt).
 
-BIAS_EN may be asserted only while VDD is within its range, and must be dropped before VDD is removed, because nothing in the IP sees VDD and the sequencer's ready flag cannot tell that the analog part started without its bypass.
+#### Wake-up sequencer
+
+lna_wake (`rtl/lna_wake.sv`) is synthesisable SystemVerilog with a 32 MHz clock. Its state is held in the three output registers, so every output comes straight from a flip-flop and no decode glitch reaches a switch.
+
+| State | BIAS_EN | FAST_EN | READY | Left when |
+|---|---|---|---|---|
+| SLEEP | 0 | 0 | 0 | EN and RST_N are high after the two-flop synchroniser |
+| CHARGE | 1 | 1 | 0 | N_CHARGE = 96 cycles (3.0 us) have passed |
+| SETTLE | 1 | 0 | 0 | N_SETTLE = 32 cycles (1.0 us) have passed |
+| ON | 1 | 0 | 1 | EN or RST_N falls |
+
+EN low or RST_N low clears every register through its asynchronous reset, so the IP goes to sleep at once, with no clock edge, and the radio may stop its crystal right after it drops EN. The release passes through a two-flop synchroniser, so the wake-up is synchronous: BIAS_EN rises on the third rising clock edge after EN, and READY 130 to 131 cycles after EN (4.06 to 4.09 us). A new EN restarts the count from CHARGE. N_CHARGE covers the divider's 8.1 time constants at ss_cold (2.45 us) with margin, and N_SETTLE more than the gate's time constant Rg (Cc + C_G) of 0.87 us at ss_cold. The reasons stand beside the parameters in the RTL, with the wake bench run at ss_cold that they come from.
+
+The logic is checked three ways, each a bench of `signoff/nerveless_lna.toml`:
+
+| Check | Bench | Result |
+|---|---|---|
+| self-checking Icarus bench against a reference model of the sequence and a model of the analog part's settling (its times per corner from the wake bench): normal wake-up at six settling times, EN and RST_N falling in each state, EN falling with the clock stopped one cycle later, EN pulses and drops shorter than a clock period, edges at five clock phases | logic (`rtl/tb/`) | 6015 checks, 0 failures |
+| reset test: every register started unknown, RST_N applied, then released with EN low and with EN high | logic | 0 unknown outputs (6 unknown before reset) |
+| the kit's stock OpenROAD flow, `make flow` (`flow/`), read one library corner at a time with a 5 % derate early and late on the flow's OpenRCX parasitics: setup, hold, recovery and removal on every flip-flop | flow | slack 0.301 ns at slow (1.08 V, 125 C) and 0.127 ns at fast (1.32 V, -40 C), both on the hold check from the first synchroniser flop to the second; 0 routing DRC and 0 antenna violations |
+
+The planted fault `en_clear_on_clock` (`tests/faults/`) lets EN through the synchroniser as data, so that only RST_N clears the registers. The logic bench catches it: the sequencer stays awake when the clock stops right after EN drops.
+
+The routed block is 100 um by 100 um (10,000 um2), with a 3,375 um2 core holding 69 cells of 1,121 um2, twelve of them flip-flops, and 635 fill cells. The stock power grid sets that size (`doc/notes/lna-wake-flow.md`).
+
+![lna_wake](doc/lna_wake.png)
+
+The whole wake-up runs in ngspice with the logic acting as the routed gate netlist (`6_final.v`) on the kit's standard-cell SPICE, mapped by pin name by `lna/gates.py` (`make gates`), 704 transistors with an estimated load of 0.1 fF/um on each routed net, beside the extracted core. DVDD comes from its source through 0.5 ohm and 1 nH, damped by 20 ohm, with 10 pF beside the pin. CLK is driven through 300 ohm and EN and RST_N through 2 kohm, with 0.2 ns edges. RST_N is released first, EN rises at time zero, and the tone follows 6 us after EN. The clock stops 0.4 us after READY, because each cycle of the transistor-level logic costs seconds of simulation and the registers only hold in ON. The transient step is held to 1 ns, because with longer steps ngspice stopped on a clock edge at ss_cold and ff_hot (`doc/notes/gate-level-timestep.md`). Figures from the wakeup bench on the extracted core:
+
+| Corner | READY after EN | RFOUT within 5 mV for good | READY margin | Gain after READY | DVDD current asleep, clock running | DVDD current in ON |
+|---|---|---|---|---|---|---|
+| tt | 4.09 us | 1.77 us | 2.31 us | 15.4 dB | 10.1 uA | 11.8 uA |
+| ss_cold | 4.09 us | 1.74 us | 2.35 us | 11.2 dB | 9.4 uA | 10.7 uA |
+| ff_hot | 4.09 us | 1.52 us | 2.57 us | 17.1 dB | 11.7 uA | 13.4 uA |
+| sf_cold | 4.09 us | 2.31 us | 1.78 us | 13.5 dB | 9.6 uA | 11.1 uA |
+| fs_hot | 4.09 us | 1.75 us | 2.33 us | 16.1 dB | 10.8 uA | 12.4 uA |
+
+One fixed count serves every corner, so READY comes 1.8 to 2.6 us after RFOUT has settled. Nearly all of the DVDD current is the clock: in SLEEP the sleep bench reads 9.4 uA (ss_cold) to 11.7 uA (ff_hot) with the clock running, and 10.6 nA at tt, 1.0 nA at ss_cold and 525 nA at ff_hot with it stopped, so the radio should stop CLK while the LNA sleeps where it can. The VDD current in SLEEP is that of the table above at every corner, and BIAS_EN falls 0.7 to 1.2 ns after EN.
+
+The cases outside CI (`make wakeup-cases`, `doc/wakeup_cases.rst`) are: EN dropped for 0.5 us in CHARGE and for 0.2 us in SETTLE before it stays high; DVDD absent with VDD up and EN, RST_N and CLK driven, where the receivers' pull-downs must hold the part asleep; VDD ramping 3 us after EN; and DVDD at 1.14 V against VDD at 1.26 V and the reverse. With DVDD absent the part stays asleep: BIAS_EN and FAST_EN stay within 1.1 mV of VSS, and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. With DVDD at one end of its range and VDD at the other (tt both ways, DVDD high at ss_cold and low at ff_hot), READY comes 4.09 us after EN and 2.31 to 2.57 us after RFOUT has settled, with 11.2 to 17.1 dB of gain after it. The case with VDD ramping after EN is given below. The run with EN dropped in CHARGE and in SETTLE (330 clock cycles) had not finished when the record was written, so its rows have no value there, and the EN toggles are covered by the Icarus bench alone. The wakeup bench was not run at the nine crossing corners.
+
+EN may be asserted only while VDD is within its range, and must be dropped before VDD is removed, because nothing in the IP sees VDD and READY cannot tell that the analog part started without its bypass. With VDD ramping in 1 us from 3 us after EN at ss_cold (`make wakeup-cases`), READY still rises 4.09 us after EN, while RFOUT is within 5 mV for good only 13.1 us after EN (9.1 us after the ramp ends), so READY comes 9.0 us early.
 
 An antenna pin shared with the transmitter sees the transmitter while the LNA sleeps. The L-section match steps the port voltage up about six times at G, so the largest available input power at RFIN for which no lv device sees more than 1.5 V across any two terminals (the maximum drain-source voltage in the header of the kit's lv MOS corner models) is lower asleep, where G sits at VSS and the PMOS gates see VDD plus the swing (`make rating`, `doc/rating.csv`, extracted core, G to VDD limits at every corner):
 
@@ -195,9 +244,9 @@ The core is drawn from the kit's PCells by `layout/core.py`, which places the ar
 ## Use
 
 ```
-make sim         # make layout, then the whole LNA at the typical corner, every bench, printing its figures
+make sim         # make layout and make gates, then the whole LNA with its sequencer at the typical corner, every bench, printing its figures
 make layout      # build/gds/lna_core.gds from layout/core.py
-make test        # pytest, make layout, then signoff run on every configuration in signoff/, then signoff/pending
+make test        # pytest, make layout, make gates (with make flow), then signoff run on every configuration in signoff/, then signoff/pending
 make crossings   # the benches at the corner crossings, written to doc/crossings.rst
 make mismatch    # dcout at tt, rf and noise at tt and ss_cold, 300 fixed-seed samples each; make mismatch-record then writes doc/mismatch.csv
 make split       # supply current of each branch inside the core, on the schematic core
@@ -211,20 +260,24 @@ make rating      # the largest input power without overstress, awake and asleep,
 make touchstone  # two-port S-parameters of every corner, build/touchstone/*.s2p
 make curves      # noise figure from 2.30 to 2.60 GHz at every corner, for make plots
 make datasheet   # doc/datasheet.rst from the runs of make test and the records in doc/
+make flow        # lna_wake through the kit's stock OpenROAD flow into build/flow
+make flow-plot   # doc/lna_wake.png from the routed GDS
+make gates       # make flow, then the routed gate netlist on the kit's standard-cell SPICE, build/gates/lna_wake.sp
+make wakeup-cases  # the supply and EN cases of the wake-up with the routed sequencer, to doc/wakeup_cases.rst
 ```
 
 These targets, apart from test, run outside CI. Each record in doc/ names its generator, its command and its date in its first lines, and keeps failed or missed points as rows.
 
-`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma. `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`). `make plots` redraws the curves (after `make curves`) and the layout picture. `make layout` needs a Python with the klayout module: the venv's (from `requirements.txt`), or another one given as `LAYOUT_PYTHON`.
+`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma. `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`). `make plots` redraws the curves (after `make curves`), the wake-up timing diagram from the wakeup run of `make test`, and the layout picture. `make layout` needs a Python with the klayout module: the venv's (from `requirements.txt`), or another one given as `LAYOUT_PYTHON`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies three planted circuit faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model) and the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the pending rows are dc_sigma, out of reach with its three attempt records, and the five rows of the wake-up sequencer lna_wake, which is not built yet.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies four planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt) and, in the sequencer, EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records.
 
 ## Measurement code and packages
 
-The RF figures come from `lna/post.py`, run as each bench's post step on the raw file that its deck writes. `lna/raw.py` reads ngspice raw files, `lna/rf.py` computes gain, S11 (with scikit-rf), noise figure and tone fits, and `lna/worst.py` picks a worst corner. `lna/model.py` is the model, `lna/sweep.py` collects its sweep, `lna/mismatch.py` and `lna/bias.py` collect the bias records, `lna/linearity.py` fits the tone transients, `lna/rfchar.py` collects the supply-rejection and pad-capacitance runs, `lna/rating.py` collects the input power rating, and `lna/touchstone.py` writes the S-parameters. The Python packages are numpy, scipy, scikit-rf, matplotlib, klayout and pytest, pinned in `requirements.txt` and installed into `.venv` by `make venv`. spicelib was evaluated for raw files and is not used, because on ngspice 45 output it reads a truncated trailing plot without an error.
+The RF figures come from `lna/post.py`, run as each bench's post step on the raw file that its deck writes. `lna/raw.py` reads ngspice raw files, `lna/rf.py` computes gain, S11 (with scikit-rf), noise figure and tone fits, and `lna/worst.py` picks a worst corner. `lna/model.py` is the model, `lna/sweep.py` collects its sweep, `lna/mismatch.py` and `lna/bias.py` collect the bias records, `lna/linearity.py` fits the tone transients, `lna/rfchar.py` collects the supply-rejection and pad-capacitance runs, `lna/rating.py` collects the input power rating, `lna/touchstone.py` writes the S-parameters, and `lna/gates.py` turns the routed sequencer into SPICE. The sequencer's benches are SystemVerilog in `rtl/tb/`, run by Icarus, and its timing is read by OpenROAD scripts in `flow/`. The Python packages are numpy, scipy, scikit-rf, matplotlib, klayout and pytest, pinned in `requirements.txt` and installed into `.venv` by `make venv`. spicelib was evaluated for raw files and is not used, because on ngspice 45 output it reads a truncated trailing plot without an error.
 
 ## Documents
 
-`doc/datasheet.rst` is the IP's datasheet, generated by `doc/datasheet.py` (`make datasheet`). `doc/design_review.rst` keeps the review findings with their fixes and the runs that cover them. `doc/crossings.rst` is the generated record of the corner crossings. `doc/notes/` holds a note on each design failure met so far, and one on the drawn core and its extraction.
+`doc/datasheet.rst` is the IP's datasheet, generated by `doc/datasheet.py` (`make datasheet`). `doc/design_review.rst` keeps the review findings with their fixes and the runs that cover them. `doc/crossings.rst` is the generated record of the corner crossings, and `doc/wakeup_cases.rst` that of the wake-up cases. `doc/notes/` holds a note on each design failure met so far, and one on the drawn core and its extraction.
