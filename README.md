@@ -272,7 +272,7 @@ These targets, apart from test, run outside CI. Each record in doc/ names its ge
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies four planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt) and, in the sequencer, EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies four planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt) and, in the sequencer, EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records. A whole `.ci/run` from a fresh clone took 56 minutes on 8 cores on 2026-12-23 while the wake-up cases ran beside it; the ten runs of the transistor-level logic (wakeup and sleep at five corners, 11 to 20 minutes each) and the sleep_current_tt fault set that time, over the 15 minutes aimed at.
 
 ## Measurement code and packages
 
