@@ -1,6 +1,7 @@
 * array: unit finger pair and loop figures at the bias point, for the error budget
 
 .include cells/nerveless_lna.sp
+.options sparse
 
 * core with its own loop and divider; the main gate is driven from REF for A0
 xcore g ref out outr sense nw nw ibias bias_en fast_en bias_off vdd 0 lna_core
@@ -35,6 +36,13 @@ xtn1 tn1 ref 0 0 sg13_lv_nmos w=0.72u l=0.300u ng=1
 xtn2 tn2 ref 0 0 sg13_lv_nmos w=0.72u l=0.302u ng=1
 xtp1 tp1 ref vlone nw sg13_lv_pmos w=1.84u l=0.300u ng=2
 xtp2 tp2 ref vlone nw sg13_lv_pmos w=1.84u l=0.302u ng=2
+
+* lone unit of the transconductor at its bias point (gate at REF, well at NW), with its drain held at
+* VDD/2, for its admittances and drain noise at 2.44 GHz; the drain current is read on 1 ohm
+vgu gu ref dc 0 ac 0
+vdu du 0 dc {vdd/2} ac 0
+xgu gu du nw vlone 0 lna_unit
+hu qu 0 vdu 1
 
 * lone copies of the error amplifier's pair and mirror devices at half the 1 uA tail
 iea1 eas 0 0.5u
@@ -101,5 +109,40 @@ let ygate = -i(vg)
 let c_gate_ff = imag(ygate)/(2*pi*2.44e9)*1e15
 let r_gate_kohm = 1e-3/real(ygate)
 print c_gate_ff r_gate_kohm
+
+* transconductor unit at 2.44 GHz: gate and transfer admittance with the drain held, its drain noise,
+* then its drain admittance
+alter @vg[acmag] = 0
+alter @vgu[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+set plot_unit = $curplot
+let w0 = 2*pi*2.44e9
+let unit_gm_rf = abs(real(i(vdu)))
+let unit_c_in = imag(-i(vgu))/w0
+let unit_c_gd = abs(imag(i(vdu)))/w0
+noise v(qu) vgu lin 1 2.44e9 2.44e9
+let unit_noise = onoise_spectrum^2
+set plot_noise = $curplot
+alter @vgu[acmag] = 0
+alter @vdu[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let unit_g_out = real(-i(vdu))
+let unit_c_out = imag(-i(vdu))/(2*pi*2.44e9)
+let unit_gm_rf = {$plot_unit}.unit_gm_rf
+let unit_c_in = {$plot_unit}.unit_c_in
+let unit_c_gd = {$plot_unit}.unit_c_gd
+let unit_noise = {$plot_noise}.unit_noise
+print unit_gm_rf unit_c_in unit_c_gd unit_noise unit_g_out unit_c_out
+
+* transconductor's passives, as drawn in gm_coupling and nerveless_gm, with the switch load
+let n_gm = 14
+let gm_cc = 1.2e-12
+let gm_c_gate_wire = 6e-15
+let gm_co = 2e-12
+let gm_c_gout_wire = 2e-15
+let r_switch = 100
+let c_switch = 64e-15
+let r_gm_divider = 240e3
+print n_gm gm_cc gm_c_gate_wire gm_co gm_c_gout_wire r_switch c_switch r_gm_divider
 .endc
 .end

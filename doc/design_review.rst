@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 1
      - tt, 30 samples: with 290 uA of main current and a four-unit replica, the output DC sigma was estimated at 45 mV, and a longer L was wrongly taken to shrink the 2 nm length term.
      - serious
-     - Power split at 200 uA main and 150 uA replica, main and replica built from 8 and 6 separate unit instances, error budget written in ``lna/budget.py``. The row is still missed (75.0 mV over 30 samples and 75.6 mV over 300 on the extracted core): the budget shows that the main stage alone gives 47 mV at the fixed current density of VGS = VDD/2, so no replica ratio within 500 uW meets it. The row is on ``signoff/pending`` and ``doc/notes/dc-sigma.md`` records three attempts.
+     - Power split at 200 uA main and 150 uA replica, main and replica built from 8 and 6 separate unit instances, error budget written in ``lna/budget.py``. The row is still missed on the extracted core with the power-down (62.9 mV over the 30 samples of the sign-off run, 68.2 mV over 300 of ``make mismatch``): the budget shows that the main stage alone gives 47 mV at the fixed current density of VGS = VDD/2, so no replica ratio within 500 uW meets it. The row is on ``signoff/pending`` and ``doc/notes/dc-sigma.md`` records three attempts.
      - Row ``dc_sigma``; ``make budget`` (array bench at tt through ``python3 -m lna.budget``), printing every share.
    * - 2
      - ff_hot with cap_cmim at 0.9 of its value, 2.400 GHz, 40 fF gate side and no real part: S11 of -5.5 dB.

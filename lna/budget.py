@@ -225,6 +225,129 @@ def replica_units_for(inputs, sigma_limit_v=0.040, margin=0.8,
     return ReplicaChoice(n_rep, sigma_rep, n_best, sigma_best, n_free, target)
 
 
+BOLTZMANN = 1.380649e-23
+T0_K = 290.0
+R_SOURCE_OHM = 50.0
+F0_HZ = 2.44e9
+
+
+@dataclass(frozen=True)
+class GmInputs:
+    # one lna_unit at the transconductor's bias point, 2.44 GHz, drain held at VDD/2
+    unit_gm_s: float
+    unit_c_in_f: float
+    unit_c_gd_f: float
+    unit_noise_a2_hz: float
+    unit_g_out_s: float
+    unit_c_out_f: float
+
+    n_gm: int
+    # coupling cap and gate wire, output cap and GOUT wire
+    cc_f: float
+    c_gate_wire_f: float
+    co_f: float
+    c_gout_wire_f: float
+    # switch load: on-resistance to virtual ground, junctions, route and Co's plate
+    r_switch_ohm: float
+    c_switch_f: float
+    # the transconductor's own divider, top plus bottom
+    r_divider_ohm: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not math.isfinite(value):
+                raise ValueError(f"{field.name} = {value} is not finite")
+        if not isinstance(self.n_gm, numbers.Integral) or self.n_gm < 1:
+            raise ValueError(f"n_gm = {self.n_gm} is not a whole number of units")
+        for name in ("unit_gm_s", "unit_c_in_f", "cc_f", "co_f", "r_switch_ohm", "r_divider_ohm"):
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{name} = {getattr(self, name)} must be positive")
+        for name in ("unit_c_gd_f", "unit_noise_a2_hz", "unit_g_out_s", "unit_c_out_f",
+                     "c_gate_wire_f", "c_gout_wire_f", "c_switch_f"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"{name} = {getattr(self, name)} must not be negative")
+
+
+def gm_transfer(gm, n_gm=None, f_hz=F0_HZ):
+    """Input division, output division and transconductance from IN to the switch resistor.
+
+    Two nodes, GG and GOUT, with the units' gate-drain capacitance coupling them, so the Miller
+    part of the gate side follows the load."""
+    n = gm.n_gm if n_gm is None else n_gm
+    jw = 2j * math.pi * f_hz
+    y21 = gm.unit_gm_s - jw * gm.unit_c_gd_f
+
+    load = 1 / (1 / gm.r_switch_ohm + jw * gm.c_switch_f)
+    path = 1 / (jw * gm.co_f) + load
+    node = n * (gm.unit_g_out_s + jw * gm.unit_c_out_f) + jw * gm.c_gout_wire_f + 1 / path
+
+    gate = jw * gm.cc_f + jw * (n * gm.unit_c_in_f + gm.c_gate_wire_f) + jw * n * gm.unit_c_gd_f * n * y21 / node
+    v_gate = jw * gm.cc_f / gate
+    v_out = -n * y21 * v_gate / node
+    i_switch = v_out / path * load / gm.r_switch_ohm
+
+    return {
+        "input_division": abs(v_gate),
+        "output_division": abs(i_switch / (n * y21 * v_gate)),
+        "transconductance": abs(i_switch),
+    }
+
+
+def gm_noise(gm, lna_gain_emf=None, n_gm=None):
+    """Drain noise of the units referred to IN (V^2/Hz), and the noise factor it adds at the port.
+
+    lna_gain_emf is |V(IN)/V(EMF)| with the transconductor as the lna's load."""
+    n = gm.n_gm if n_gm is None else n_gm
+    transfer = gm_transfer(gm, n)
+    transconductance = n * abs(complex(gm.unit_gm_s, -2 * math.pi * F0_HZ * gm.unit_c_gd_f))
+    v2_in = n * gm.unit_noise_a2_hz / (transconductance * transfer["input_division"]) ** 2
+    if lna_gain_emf is None:
+        return v2_in, None
+    if not (math.isfinite(lna_gain_emf) and lna_gain_emf > 0):
+        raise ValueError(f"lna gain {lna_gain_emf} must be positive")
+    return v2_in, v2_in / lna_gain_emf**2 / (4 * BOLTZMANN * T0_K * R_SOURCE_OHM)
+
+
+def gm_power_w(lna, gm, n_gm=None):
+    n = gm.n_gm if n_gm is None else n_gm
+    return n * lna.id_unit_a * lna.vdd_v + lna.vdd_v**2 / gm.r_divider_ohm
+
+
+def gout_shares(lna, gm, n_gm=None):
+    """GOUT's dc sigma, split by cause.
+
+    The loop sets the well so that a unit with its gate at REF sits at REF plus the amplifier's
+    offset, so GOUT takes that offset 1:1, the replica's and its own units' offsets times A0, and
+    the two dividers' errors as e_ref*(1 + A0) - A0*e_refg."""
+    n = gm.n_gm if n_gm is None else n_gm
+    a0 = abs(lna.a0)
+    divider = lna.vdd_v / 4 * math.sqrt(2) * lna.div_sigma_r
+    shares = {
+        "ea": ea_input_offset(lna),
+        "replica": a0 * rss(group_input_offsets(lna, lna.n_rep).values()),
+        "gm": a0 * rss(group_input_offsets(lna, n).values()),
+        "dividers": divider * math.hypot(1 + a0, a0),
+    }
+    shares["total"] = rss(shares.values())
+    return shares
+
+
+# 5 % over the 2.5 mS limit: 14 units give 2.63 mS at ss_cold here (2.64 mS on the rx_rf bench), and
+# a 15th would put the transconductor at 450 uW at tt, the power limit itself
+def gm_units_for(lna, gm, gm_limit_s=2.5e-3, margin=0.05, power_limit_w=450e-6,
+                 sigma_limit_v=0.100, n_max=64):
+    """Fewest units whose transconductance holds the limit with margin, or None.
+
+    Power and GOUT sigma are reported for that count, not searched, since both only grow
+    with the count or fall below their limits well before it."""
+    target = gm_limit_s * (1 + margin)
+    for n in range(1, n_max + 1):
+        if gm_transfer(gm, n)["transconductance"] >= target:
+            return n, gm_power_w(lna, gm, n) <= power_limit_w, gout_shares(lna, gm, n)["total"] <= sigma_limit_v
+    return None, False, False
+
+
 # bench names, in si units, with the field and scale each one fills
 BENCH_NAMES = {
     "vdd": ("vdd_v", 1.0),
@@ -257,6 +380,24 @@ BENCH_NAMES = {
     "other_power": ("other_power_w", 1.0),
 }
 
+# the transconductor's names, all or none
+GM_NAMES = {
+    "unit_gm_rf": ("unit_gm_s", 1.0),
+    "unit_c_in": ("unit_c_in_f", 1.0),
+    "unit_c_gd": ("unit_c_gd_f", 1.0),
+    "unit_noise": ("unit_noise_a2_hz", 1.0),
+    "unit_g_out": ("unit_g_out_s", 1.0),
+    "unit_c_out": ("unit_c_out_f", 1.0),
+    "n_gm": ("n_gm", None),
+    "gm_cc": ("cc_f", 1.0),
+    "gm_c_gate_wire": ("c_gate_wire_f", 1.0),
+    "gm_co": ("co_f", 1.0),
+    "gm_c_gout_wire": ("c_gout_wire_f", 1.0),
+    "r_switch": ("r_switch_ohm", 1.0),
+    "c_switch": ("c_switch_f", 1.0),
+    "r_gm_divider": ("r_divider_ohm", 1.0),
+}
+
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -269,7 +410,7 @@ def read_bench_values(paths):
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
                 match = ASSIGNMENT.match(line)
-                if not match or match[1].lower() not in BENCH_NAMES:
+                if not match or match[1].lower() not in BENCH_NAMES | GM_NAMES:
                     continue
                 name, text = match[1].lower(), match[2]
                 place = f"{path}:{number}"
@@ -291,11 +432,67 @@ def read_bench_values(paths):
                 places[name] = place
 
     missing = [name for name in BENCH_NAMES if name not in values]
+    # the transconductor's names are all there or none is, so a log from before it still reads
+    if any(name in values for name in GM_NAMES):
+        missing += [name for name in GM_NAMES if name not in values]
     if missing:
         problems.append("missing " + ", ".join(missing))
     if problems:
         raise ValueError("\n".join(problems))
     return values
+
+
+def fields_from_values(values, names):
+    arguments = {}
+    for name, (field, scale) in names.items():
+        value = values[name]
+        if scale is None:
+            if not value.is_integer():
+                raise ValueError(f"{name} = {value} is not a whole number of units")
+            arguments[field] = int(value)
+        else:
+            arguments[field] = value * scale
+    return arguments
+
+
+def gm_inputs_from_values(values):
+    if not all(name in values for name in GM_NAMES):
+        return None
+    return GmInputs(**fields_from_values(values, GM_NAMES))
+
+
+def gm_report_lines(lna, gm, lna_gain_db=None):
+    def figure(name, value):
+        return f"{name} = {value:.4g}"
+
+    transfer = gm_transfer(gm)
+    gain = None if lna_gain_db is None else 10 ** (lna_gain_db / 20) / 2
+    v2_in, noise_factor = gm_noise(gm, gain)
+    shares = gout_shares(lna, gm)
+    needed, power_ok, sigma_ok = gm_units_for(lna, gm)
+
+    lines = [
+        f"n_gm = {gm.n_gm}",
+        figure("gm_unit_ms", gm.unit_gm_s * 1e3),
+        figure("gm_input_division", transfer["input_division"]),
+        figure("gm_output_division", transfer["output_division"]),
+        figure("gm_transconductance_ms", transfer["transconductance"] * 1e3),
+        figure("gm_noise_in_nv", math.sqrt(v2_in) * 1e9),
+    ]
+    if noise_factor is None:
+        lines.append("gm_noise_factor = not computed without the lna's gain into the transconductor")
+    else:
+        lines.append(figure("gm_noise_factor", noise_factor))
+    lines += [figure(f"gout_share_{name}_mv", value * 1e3) for name, value in shares.items() if name != "total"]
+    lines.append(figure("gout_sigma_mv", shares["total"] * 1e3))
+    lines.append(figure("gm_power_uw", gm_power_w(lna, gm) * 1e6))
+    if needed is None:
+        lines.append("n_gm_needed = none up to 64 units")
+    else:
+        lines.append(f"n_gm_needed = {needed}")
+        lines.append(figure("gm_power_needed_uw", gm_power_w(lna, gm, needed) * 1e6))
+        lines.append(figure("gout_sigma_needed_mv", gout_shares(lna, gm, needed)["total"] * 1e3))
+    return lines
 
 
 def inputs_from_values(values):
@@ -362,12 +559,20 @@ def main(argv=None):
     parser.add_argument("--sigma-limit-mv", type=float, default=40.0)
     parser.add_argument("--margin", type=float, default=0.8)
     parser.add_argument("--power-limit-uw", type=float, default=500.0)
+    parser.add_argument("--lna-gain-db", type=float,
+                        help="lna gain from EMF/2 to RFOUT with the transconductor as its load (rx_rf, lna_gain_db)")
     args = parser.parse_args(argv)
 
     try:
-        inputs = inputs_from_values(read_bench_values(args.files))
+        values = read_bench_values(args.files)
+        inputs = inputs_from_values(values)
         lines = report_lines(inputs, args.sigma_limit_mv * 1e-3, args.margin,
                              args.power_limit_uw * 1e-6)
+        gm = gm_inputs_from_values(values)
+        if gm is not None:
+            lines += gm_report_lines(inputs, gm, args.lna_gain_db)
+        elif args.lna_gain_db is not None:
+            raise ValueError("--lna-gain-db given, but the files hold no transconductor figures")
     except (OSError, ValueError) as error:
         print(f"lna.budget: {error}", file=sys.stderr)
         return 1

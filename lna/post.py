@@ -23,6 +23,22 @@ tran    tran.raw (tran)      time, v(rfout), v(emf)                  gain_db
         tran.txt             t_start, t_stop, f0
 ======  ===================  ======================================  ==============
 
+The front end's benches read the switch load's ammeter vload:
+
+========  =====================  ======================================  ==============
+Bench     File                   Vectors                                 Figures
+========  =====================  ======================================  ==============
+rx_rf     rx_rf.raw (AC)         frequency, v(rfin), v(xdut.rfout),      rx_gm_ms,
+                                 v(emf), i(vemf), i(vload)               gm_ms,
+                                                                         lna_gain_db,
+                                                                         s11_max_db
+          rx_zin.raw (AC)        frequency, v(rfin), v(emf), i(vemf)     zin_re_min_ohm,
+                                                                         zin_re_min_hz
+rx_noise  rx_noise.raw (noise)   frequency, onoise_spectrum,             nf_db,
+                                 onoise_n.* (poly resistors)             poly_noise_pct
+          rx_noise.raw (AC)      frequency, v(iload), v(emf)
+========  =====================  ======================================  ==============
+
 Gain and noise figure are taken at 2.44 GHz and S11 over 2.400 to 2.4835 GHz.
 The noise figure uses T0 = 290 K and the 50 ohm source, which must be made
 noiseless in the deck (noisy=0). tran.txt holds one ``name = value`` line for
@@ -30,6 +46,19 @@ each of t_start and t_stop (s) and f0 (Hz), in plain floats without SPICE
 suffixes, for example from ``echo "t_start = 20e-9" > tran.txt`` in the control
 section. The tran gain is taken from half the fitted EMF amplitude to the
 fitted output amplitude.
+
+rx_gm_ms is the load current over half the EMF and gm_ms the load current over
+V(xdut.rfout), the transconductor's input, both in mS at 2.44 GHz. lna_gain_db
+is the gain from half the EMF to RFOUT with the transconductor as its load.
+zin_re_min_ohm is the least real part of the impedance into RFIN over 1 MHz to
+40 GHz, and zin_re_min_hz the frequency of that point. Only the source resistor
+is checked on that sweep, because a negative real part, which check_port
+rejects, is what it looks for. In rx_noise the load current is turned into
+v(iload) by a 1 ohm current-controlled source. The deck also writes the output
+noise density of chosen poly resistors (the onoise_n.* vectors), and
+poly_noise_pct is their share of the output noise at 2.44 GHz. A run that
+writes none of them, or in which all read zero, fails, because that is how a
+broken noise analysis (under KLU, for one) shows.
 """
 
 import math
@@ -46,6 +75,7 @@ F0 = 2.44e9
 BAND = (2.400e9, 2.4835e9)
 R_SOURCE = 50.0
 T0 = 290.0
+WIDE = (1e6, 40e9)
 
 
 def bench_rf(folder: Path) -> dict:
@@ -96,6 +126,64 @@ def bench_tran(folder: Path) -> dict:
     return {"gain_db": rf.tone_gain_db(time, plot.vectors["v(rfout)"], *window, emf / 2, drift=True)}
 
 
+def bench_rx_rf(folder: Path) -> dict:
+    plot = find_plot(read_raw(folder / "rx_rf.raw"),
+                     ["frequency", "v(rfin)", "v(xdut.rfout)", "v(emf)", "i(vemf)", "i(vload)"])
+    vectors = plot.vectors
+    f = rf.axis(vectors["frequency"])
+    v_emf = vectors["v(emf)"]
+    v_port = vectors["v(rfin)"]
+    i_port = -vectors["i(vemf)"]
+    v_in = vectors["v(xdut.rfout)"]
+    i_load = np.abs(vectors["i(vload)"])
+    rf.check_port(v_emf, v_port, i_port, R_SOURCE)
+    if np.any(v_in == 0):
+        raise ValueError("v(xdut.rfout) is zero")
+
+    wide = find_plot(read_raw(folder / "rx_zin.raw"), ["frequency", "v(rfin)", "v(emf)", "i(vemf)"]).vectors
+    f_wide = rf.axis(wide["frequency"])
+    rf.check_source(wide["v(emf)"], wide["v(rfin)"], -wide["i(vemf)"], R_SOURCE)
+    resistance, frequency = rf.least_resistance(f_wide, wide["v(rfin)"] / -wide["i(vemf)"], *WIDE)
+
+    return {
+        "rx_gm_ms": 1e3 * rf.value_at(f, i_load / (np.abs(v_emf) / 2), F0, "load current over half the emf"),
+        "gm_ms": 1e3 * rf.value_at(f, i_load / np.abs(v_in), F0, "load current over the input"),
+        "lna_gain_db": rf.gain_db(f, v_in, v_emf, F0),
+        "s11_max_db": rf.s11_max_db(f, v_port / i_port, *BAND, z0=R_SOURCE),
+        "zin_re_min_ohm": resistance,
+        "zin_re_min_hz": frequency,
+    }
+
+
+def bench_rx_noise(folder: Path) -> dict:
+    plots = read_raw(folder / "rx_noise.raw")
+    noise = find_plot(plots, ["frequency", "onoise_spectrum"])
+    ac = find_plot(plots, ["frequency", "v(iload)", "v(emf)"])
+
+    # densities in V/sqrt(Hz), as in bench_noise
+    densities = {name: np.asarray(vector, dtype=float) for name, vector in noise.vectors.items()
+                 if name.startswith("onoise_")}
+    if any(np.any(density < 0) for density in densities.values()):
+        raise ValueError("negative output noise density")
+    f_noise = noise.vectors["frequency"]
+    psd_f0 = rf.value_at(f_noise, densities.pop("onoise_spectrum") ** 2, F0, "output noise")
+    poly = [name for name in densities if name.startswith("onoise_n.")]
+    if not poly:
+        raise ValueError("no poly resistor noise (onoise_n.*) in rx_noise.raw")
+    poly_f0 = sum(rf.value_at(f_noise, densities[name] ** 2, F0, name) for name in poly)
+    if not poly_f0 > 0:
+        raise ValueError("the poly resistors add no noise, so the noise analysis lost them")
+    if not psd_f0 > 0:
+        raise ValueError("zero output noise")
+
+    v_emf = ac.vectors["v(emf)"]
+    if np.any(v_emf == 0):
+        raise ValueError("v(emf) is zero")
+    gain = np.abs(ac.vectors["v(iload)"] / v_emf)
+    gain_f0 = rf.value_at(ac.vectors["frequency"], gain, F0, "emf to load current")
+    return {"nf_db": rf.nf_db(psd_f0, gain_f0, R_SOURCE, T0), "poly_noise_pct": 100 * poly_f0 / psd_f0}
+
+
 def read_settings(path: Path, names) -> dict:
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
@@ -119,7 +207,8 @@ def read_settings(path: Path, names) -> dict:
     return settings
 
 
-BENCHES = {"rf": bench_rf, "noise": bench_noise, "tran": bench_tran}
+BENCHES = {"rf": bench_rf, "noise": bench_noise, "tran": bench_tran,
+           "rx_rf": bench_rx_rf, "rx_noise": bench_rx_noise}
 
 
 def main(argv=None) -> int:

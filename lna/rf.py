@@ -63,6 +63,49 @@ def check_port(v_emf, v_port, i_port, r_source=50.0, rtol=1e-6) -> None:
         raise ValueError("port input impedance is not passive (input and output swapped?)")
 
 
+def check_source(v_emf, v_port, i_port, r_source=50.0, rtol=1e-6) -> None:
+    """Raise unless v_port = v_emf - r_source * i_port at every point.
+
+    The part of check_port that holds for any load, active ones included, so it
+    can guard a sweep that looks for a negative input resistance.
+    """
+    v_emf, v_port, i_port = (np.asarray(trace, dtype=complex) for trace in (v_emf, v_port, i_port))
+    if not v_emf.shape == v_port.shape == i_port.shape:
+        raise ValueError("port traces differ in length")
+    for trace, name in ((v_emf, "emf"), (v_port, "port voltage"), (i_port, "port current")):
+        _finite(trace, name)
+    if np.any(v_emf == 0):
+        raise ValueError("emf is zero")
+    if np.any(np.abs(v_emf - r_source * i_port - v_port) > rtol * np.abs(v_emf)):
+        raise ValueError("port voltage and current do not satisfy the source resistor (input and output swapped?)")
+
+
+def least_resistance(f, z_in, f_lo, f_hi, per_decade=100) -> tuple[float, float]:
+    """Least real part of z_in over [f_lo, f_hi] and the frequency where it falls.
+
+    The sweep must cover the span with about per_decade points a decade or more
+    everywhere (ngspice spreads the points of a dec sweep evenly over the span,
+    so it gives a little under the number asked for), since a coarser one can
+    step over a narrow dip.
+    """
+    f = axis(f)
+    z_in = np.asarray(z_in, dtype=complex)
+    if z_in.shape != f.shape:
+        raise ValueError("impedance and frequency differ in length")
+    _finite(z_in, "input impedance")
+    if not 0 < f_lo < f_hi:
+        raise ValueError("empty span")
+    slack = 1e-6
+    if f[0] > f_lo * (1 + slack) or f[-1] < f_hi * (1 - slack):
+        raise ValueError(f"sweep {f[0]:g} to {f[-1]:g} Hz does not cover {f_lo:g} to {f_hi:g} Hz")
+    inside = (f >= f_lo * (1 - slack)) & (f <= f_hi * (1 + slack))
+    if np.max(np.diff(np.log10(f[inside]))) > 1.01 / per_decade:
+        raise ValueError(f"sweep has fewer than {per_decade} points a decade")
+    resistance = z_in.real[inside]
+    index = int(np.argmin(resistance))
+    return float(resistance[index]), float(f[inside][index])
+
+
 def gain_db(f, v_out, v_emf, f0) -> float:
     """Gain at f0 from the available voltage (half the EMF) to v_out."""
     v_out = np.asarray(v_out)

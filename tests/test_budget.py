@@ -192,3 +192,90 @@ def test_cli_bad_value(tmp_path, value):
     result = run_cli(CASES[0], broken)
     assert result.returncode != 0
     assert "div_sigma_r" in result.stderr
+
+
+# transconductor: ideal passives unless a case sets them
+from lna.budget import BOLTZMANN, GmInputs, gm_noise, gm_power_w, gm_transfer, gm_units_for, gout_shares
+
+IDEAL_GM = GmInputs(
+    unit_gm_s=1e-3, unit_c_in_f=1e-15, unit_c_gd_f=0.0, unit_noise_a2_hz=0.0,
+    unit_g_out_s=0.0, unit_c_out_f=0.0,
+    n_gm=10, cc_f=1.0, c_gate_wire_f=0.0, co_f=1.0, c_gout_wire_f=0.0,
+    r_switch_ohm=100.0, c_switch_f=0.0, r_divider_ohm=240e3,
+)
+
+
+def test_gm_ideal_passives_pass_every_unit():
+    transfer = gm_transfer(IDEAL_GM)
+    assert transfer["input_division"] == pytest.approx(1.0, rel=1e-9)
+    assert transfer["output_division"] == pytest.approx(1.0, rel=1e-9)
+    assert transfer["transconductance"] == pytest.approx(10e-3, rel=1e-9)
+
+
+def test_gm_input_division_is_the_capacitive_divider():
+    # 1 pF into 10 units of 10 fF: 1/1.1
+    gm = replace(IDEAL_GM, cc_f=1e-12, unit_c_in_f=10e-15)
+    assert gm_transfer(gm)["input_division"] == pytest.approx(1 / 1.1, rel=1e-9)
+
+
+def test_gm_output_division_is_the_current_divider():
+    # 0.1 mS of output conductance against 100 ohm: 1/(1 + 0.01)
+    gm = replace(IDEAL_GM, unit_g_out_s=0.01e-3)
+    assert gm_transfer(gm)["output_division"] == pytest.approx(1 / 1.01, rel=1e-9)
+
+
+def test_gm_noise_factor_of_a_matched_transconductance():
+    # one unit of 20 mS with gamma = 1 at 290 K is 1/(gm*50) = 1 of added noise factor at unity gain
+    gm = replace(IDEAL_GM, n_gm=1, unit_gm_s=20e-3, unit_noise_a2_hz=4 * BOLTZMANN * 290 * 20e-3)
+    v2_in, factor = gm_noise(gm, 1.0)
+    assert v2_in == pytest.approx(4 * BOLTZMANN * 290 / 20e-3, rel=1e-9)
+    assert factor == pytest.approx(1.0, rel=1e-9)
+    assert gm_noise(gm)[1] is None
+
+
+def test_gout_shares_round_case():
+    # A0 = 10: the replica of 4 units 11.4042 mV, 16 units of its own half that, the amplifier
+    # 2.86531 mV, the dividers 0.424264 mV * hypot(11, 10), 14.5107 mV in all
+    gm = replace(IDEAL_GM, n_gm=16)
+    shares = gout_shares(ROUND, gm)
+    assert shares["replica"] == pytest.approx(11.4042e-3, rel=1e-4)
+    assert shares["gm"] == pytest.approx(5.7021e-3, rel=1e-4)
+    assert shares["ea"] == pytest.approx(2.86531e-3, rel=1e-4)
+    assert shares["dividers"] == pytest.approx(6.30715e-3, rel=1e-4)
+    assert shares["total"] == pytest.approx(14.5107e-3, rel=1e-4)
+
+
+def test_gm_power_and_unit_count():
+    # 100 uA units at 1.2 V, 6 uW of divider
+    assert gm_power_w(ROUND, IDEAL_GM) == pytest.approx(10 * 120e-6 + 6e-6, rel=1e-9)
+    # 2.625 mS with 1 mS units needs 3
+    needed, power_ok, sigma_ok = gm_units_for(ROUND, IDEAL_GM, power_limit_w=1e-3)
+    assert needed == 3
+    assert power_ok
+    assert sigma_ok
+    assert gm_units_for(ROUND, replace(IDEAL_GM, unit_gm_s=1e-6))[0] is None
+
+
+def test_cli_transconductor_names_all_or_none(tmp_path):
+    gm_text = "\n".join([
+        "unit_gm_rf = 1e-3", "unit_c_in = 1e-15", "unit_c_gd = 0", "unit_noise = 1e-23",
+        "unit_g_out = 0", "unit_c_out = 0", "n_gm = 10", "gm_cc = 1", "gm_c_gate_wire = 0",
+        "gm_co = 1", "gm_c_gout_wire = 0", "r_switch = 100", "c_switch = 0", "r_gm_divider = 240e3",
+    ]) + "\n"
+    whole = tmp_path / "gm.txt"
+    whole.write_text(gm_text)
+    result = run_cli(*CASES, whole, "--lna-gain-db", "6.0206")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert float(values["gm_transconductance_ms"]) == pytest.approx(10.0, rel=1e-3)
+    assert values["n_gm_needed"] == "3"
+    assert "gm_noise_factor" in values
+
+    partial = tmp_path / "gm_partial.txt"
+    partial.write_text(gm_text.replace("n_gm = 10\n", ""))
+    result = run_cli(*CASES, partial)
+    assert result.returncode != 0
+    assert "n_gm" in result.stderr
+
+    result = run_cli(*CASES, "--lna-gain-db", "10")
+    assert result.returncode != 0

@@ -2,13 +2,13 @@
 
 ## Failure
 
-The fixed-seed mismatch run of the dcout bench (30 samples, tt) gives an output DC sigma of 75.0 mV on the extracted core against the 40 mV limit. The same 30 seeds read 66.8 mV on the first schematic, 58.4 mV after the gate shunt was added to lna_coupling and 65.7 mV on the schematic core after the shunt moved into lna_core, because each change of the netlist reorders the random draws. The longer runs of `make mismatch` (dcout at tt, 300 samples, one simulation at a time, 2026-12-23) read:
+The fixed-seed mismatch run of the dcout bench (30 samples, tt) gives an output DC sigma of 62.9 mV on the extracted core with the power-down, against the 40 mV limit, and 75.0 mV on the extracted core before it. The same 30 seeds read 66.8 mV on the first schematic, 58.4 mV after the gate shunt was added to lna_coupling and 65.7 mV on the schematic core after the shunt moved into lna_core, because each change of the netlist reorders the random draws. The runs of the dcout bench at tt, each named by its command (the 300-sample ones one simulation at a time, 2026-12-23), read:
 
 | Netlist | Samples | Sigma | Command |
 |---|---|---|---|
-| extracted core | 30 | 75.0 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt` |
-| extracted core | 300 | 75.6 mV | `make mismatch` (5 min 22 s) |
-| schematic core | 300 | 67.5 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt --samples 300 --schematic -j 1` (3 min 45 s) |
+| extracted core before the power-down | 30 | 75.0 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt` |
+| extracted core before the power-down | 300 | 75.6 mV | `make mismatch` (5 min 22 s) |
+| schematic core before the power-down | 300 | 67.5 mV | `signoff sim signoff/nerveless_lna.toml dcout --corner tt --samples 300 --schematic -j 1` (3 min 45 s) |
 | extracted core with the power-down | 30 | 62.9 mV | `signoff run signoff/nerveless_lna.toml` |
 | extracted core with the power-down | 300 | 68.2 mV | `make mismatch` |
 
