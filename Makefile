@@ -5,7 +5,7 @@ export MPLBACKEND := Agg
 
 CONFIG := signoff/nerveless_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := tran rf noise power dcout loop startup sleep wake wakeup logic flow
+TT_BENCHES := tran rf noise power dcout loop startup sleep wake wakeup logic flow rx_rf rx_noise rx_dc rx_loop rx_startup rx_sleep rx_wake
 
 # a python with the klayout module: the venv's, else set LAYOUT_PYTHON (for example to $$PYTHON_EXE)
 LAYOUT_PYTHON ?= $(PYTHON)
@@ -20,9 +20,25 @@ sim: $(VENV)/ok layout gates
 	done; \
 	exit $$status
 
-budget: $(VENV)/ok
+# the lna's error budget at tt, then the transconductor's at every corner, with the lna's gain into it
+# read from the rx_rf bench at the same corner; runs in build/budget/BENCH.CORNER
+BUDGET_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+BUDGET_RUNS := build/budget
+
+budget: $(VENV)/ok layout
 	signoff sim $(CONFIG) array --corner tt
 	@grep -E '^(share_|sigma_|sys_|systematic_|n_rep|a0 )' build/signoff/nerveless_lna.sim.array/spec/array/tt/post.log
+	@for corner in $(BUDGET_CORNERS); do \
+		for bench in array rx_rf; do \
+			rm -rf $(BUDGET_RUNS)/$$bench.$$corner; \
+			signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out $(BUDGET_RUNS)/$$bench.$$corner > /dev/null || exit 1; \
+		done; \
+		gain=$$(sed -n 's/^lna_gain_db = //p' $(BUDGET_RUNS)/rx_rf.$$corner/spec/rx_rf/$$corner/post.log); \
+		[ -n "$$gain" ] || { echo "make budget: no lna_gain_db in the rx_rf run at $$corner"; exit 1; }; \
+		echo "== transconductor at $$corner"; \
+		$(PYTHON) -m lna.budget $(BUDGET_RUNS)/array.$$corner/spec/array/$$corner/run.log --lna-gain-db $$gain \
+			| grep -E '^(n_gm|gm_|gout_)' || exit 1; \
+	done
 
 # curves and the wake-up timing diagram from the runs that `make test` leaves in build/, and the core
 # from its gds; `doc/plots.py --only wakeup` redraws the timing diagram alone
@@ -89,12 +105,15 @@ crossings: $(VENV)/ok layout
 # output DC sigma over 300 fixed-seed samples at tt, one simulation at a time, then gain and noise
 # figure over the same seeds at tt and ss_cold (the lowest gain), as in section IV of "Replica-Based
 # Automatic Bias Circuit for a Low-Voltage LNA"; each of these four runs into build/mismatch/BENCH.CORNER
-# with .rc, .log and .seconds beside it, and a failed run or a missed row (dc_sigma) fails the target at the end
+# with .rc, .log and .seconds beside it, and a failed run or a missed row (dc_sigma) fails the target at the end;
+# then the output and the well over 100 seeds at sf_cold and fs_hot, each beside a wellrange run at its corner
 mismatch: $(VENV)/ok layout
 	@status=0; \
-	signoff sim $(CONFIG) dcout --corner tt --samples $(MISMATCH_SAMPLES) -j 1 || status=1; \
+	if [ -n "$(filter tt,$(MISMATCH_SETS))" ]; then \
+		signoff sim $(CONFIG) dcout --corner tt --samples $(MISMATCH_SAMPLES) -j 1 || status=1; \
+	fi; \
 	mkdir -p $(MISMATCH_RUNS); \
-	for pair in $(MISMATCH_FIGURES); do \
+	for pair in $(if $(filter spread,$(MISMATCH_SETS)),$(MISMATCH_FIGURES)); do \
 		bench=$${pair%%:*}; \
 		for corner in $(MISMATCH_CORNERS); do \
 			run=$(MISMATCH_RUNS)/$$bench.$$corner; rm -rf $$run; start=$$(date +%s); \
@@ -103,6 +122,16 @@ mismatch: $(VENV)/ok layout
 			echo $$(( $$(date +%s) - start )) > $$run.seconds; \
 			[ "$$(cat $$run.rc)" = 0 ] || status=1; \
 		done; \
+	done; \
+	for corner in $(if $(filter ends,$(MISMATCH_SETS)),$(MISMATCH_ENDS)); do \
+		run=$(MISMATCH_RUNS)/wellrange.$$corner; rm -rf $$run; \
+		{ signoff sim $(CONFIG) wellrange --corner $$corner --samples 0 -j 1 --out $$run; echo $$? > $$run.rc; } > $$run.log 2>&1; \
+		[ "$$(cat $$run.rc)" = 0 ] || status=1; \
+		run=$(MISMATCH_RUNS)/dcout.$$corner; rm -rf $$run; start=$$(date +%s); \
+		{ signoff sim $(CONFIG) dcout --corner $$corner --samples $(MISMATCH_END_SAMPLES) -j $(MISMATCH_END_JOBS) --out $$run; \
+			echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+		echo $$(( $$(date +%s) - start )) > $$run.seconds; \
+		[ "$$(cat $$run.rc)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
@@ -118,6 +147,14 @@ MISMATCH_RUNS := build/mismatch
 MISMATCH_RECORD := doc/mismatch.csv
 MISMATCH_FIGURES := rf:gain_db noise:nf_db
 MISMATCH_CORNERS := tt ss_cold
+# the corners where NW idles nearest each end of its range, each with a wellrange run for the range
+MISMATCH_ENDS := sf_cold fs_hot
+MISMATCH_END_SAMPLES := 100
+MISMATCH_END_JOBS := 3
+MISMATCH_END_FIGURES := vout_off_mv nw_below_vdd_mv replica_mv
+# which of the runs make mismatch and make mismatch-record take: the output at tt (tt), gain and
+# noise figure (spread) and the ends of the well range (ends)
+MISMATCH_SETS ?= tt spread ends
 
 .PHONY: mismatch-record loopoff junction
 
@@ -128,14 +165,17 @@ bias_sim = start=$$(date +%s); \
 	echo "$(1): exit status $$(cat $(BIAS_RUNS)/$(1).rc), $$(( $$(date +%s) - start )) s" | tee $(BIAS_RUNS)/$(1).time
 
 # records the runs of make mismatch, or a dcout run of the same command in MISMATCH_RUN; the gain and
-# noise figure of each sample are printed by the post step, so they are read from its post.log
+# noise figure of each sample are printed by the post step, so they are read from its post.log. A sample
+# whose well lies outside the usable range of its corner fails the target once the record is written
 mismatch-record: $(VENV)/ok
 	@status=0; \
-	$(PYTHON) -m lna.mismatch $(MISMATCH_RUN) --out $(MISMATCH_RECORD) --bench dcout --corner tt --samples $(MISMATCH_SAMPLES) \
-		--case loop_on --figures vout_off_mv --parts $(MISMATCH_PARTS) --command "make mismatch-record" \
-		--about "dcout bench with the loop closed, settled transient at tt, fixed seeds 1 to $(MISMATCH_SAMPLES)" \
-		|| status=1; \
-	for pair in $(MISMATCH_FIGURES); do \
+	if [ -n "$(filter tt,$(MISMATCH_SETS))" ]; then \
+		$(PYTHON) -m lna.mismatch $(MISMATCH_RUN) --out $(MISMATCH_RECORD) --bench dcout --corner tt --samples $(MISMATCH_SAMPLES) \
+			--case loop_on --figures vout_off_mv --parts $(MISMATCH_PARTS) --command "make mismatch-record" \
+			--about "dcout bench with the loop closed, settled transient at tt, fixed seeds 1 to $(MISMATCH_SAMPLES)" \
+			|| status=1; \
+	fi; \
+	for pair in $(if $(filter spread,$(MISMATCH_SETS)),$(MISMATCH_FIGURES)); do \
 		bench=$${pair%%:*}; figure=$${pair##*:}; \
 		for corner in $(MISMATCH_CORNERS); do \
 			run=$(MISMATCH_RUNS)/$$bench.$$corner; \
@@ -144,6 +184,14 @@ mismatch-record: $(VENV)/ok
 				--about "$$bench bench at $$corner, $$figure from its post step, fixed seeds 1 to $(MISMATCH_SAMPLES)" \
 				|| status=1; \
 		done; \
+	done; \
+	for corner in $(if $(filter ends,$(MISMATCH_SETS)),$(MISMATCH_ENDS)); do \
+		run=$(MISMATCH_RUNS)/dcout.$$corner; \
+		$(PYTHON) -m lna.mismatch $$run --out $(MISMATCH_RECORD) --status $$run.rc --bench dcout --corner $$corner \
+			--samples $(MISMATCH_END_SAMPLES) --case dcout_$$corner --figures $(MISMATCH_END_FIGURES) \
+			--range $(MISMATCH_RUNS)/wellrange.$$corner --command "make mismatch-record" \
+			--about "dcout bench at $$corner with the loop closed, fixed seeds 1 to $(MISMATCH_END_SAMPLES) (signoff sim $(CONFIG) dcout --corner $$corner --samples $(MISMATCH_END_SAMPLES) -j $(MISMATCH_END_JOBS) --out $$run, from make mismatch); the usable well range is from the wellrange bench at $$corner in $(MISMATCH_RUNS)/wellrange.$$corner" \
+			|| status=1; \
 	done; \
 	exit $$status
 
@@ -328,3 +376,120 @@ wakeup-cases: $(VENV)/ok layout gates
 	$(PYTHON) -m lna.crossings $(WAKEUP_CASES) --runs $(WAKEUP_RUNS) --out $(WAKEUP_DOC) --title "Wake-up cases" \
 		--command "make wakeup-cases" --pairs "$(WAKEUP_CASE_RUNS)" --benches "$(sort $(foreach pair,$(WAKEUP_CASE_RUNS),$(firstword $(subst :, ,$(pair)))))" \
 		--corners "$(sort $(foreach pair,$(WAKEUP_CASE_RUNS),$(lastword $(subst :, ,$(pair)))))"
+
+WAKE_CASES := runs/wake_cases.toml
+WAKE_CASE_RUNS := build/wake-cases
+WAKE_CASE_BENCHES := wake_drop_charge wake_drop_open
+WAKE_CASE_CORNER := ss_cold
+
+.PHONY: wake-cases
+
+# BIAS_EN dropped during the wake-up without the sequencer, each case once as given (restart=0) and once
+# with the bypass closed for a whole CHARGE after the last rise, as the sequencer's count would do (restart=1);
+# one run a case in build/wake-cases/BENCH.CORNER with .rc and .log beside it, and a crashed run or a missed
+# case row fails the target after both have run
+wake-cases: $(VENV)/ok
+	@test -f build/gds/lna_core.gds || { echo "build/gds/lna_core.gds is missing, run make layout first"; exit 1; }; \
+	mkdir -p $(WAKE_CASE_RUNS); status=0; \
+	for bench in $(WAKE_CASE_BENCHES); do \
+		run=$(WAKE_CASE_RUNS)/$$bench.$(WAKE_CASE_CORNER); rm -rf $$run; \
+		{ signoff sim $(WAKE_CASES) $$bench --corner $(WAKE_CASE_CORNER) --samples 0 -j 1 --at restart=0,1 --out $$run; \
+			echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+		[ "$$(cat $$run.rc)" = 0 ] || status=1; \
+	done; \
+	exit $$status
+
+RX := runs/rx.toml
+RX_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+RX_BIAS_RUNS := build/rx-bias
+
+.PHONY: rx-loopoff rx-crossings rx-mismatch rx-linearity
+
+# the front end's records run on the drawn core, whose gds `make layout` must have built
+rx_gds = @test -f build/gds/lna_core.gds || { echo "build/gds/lna_core.gds is missing, run make layout first"; exit 1; }
+
+# one timed signoff sim of config $(1) into $(2)/$(3), with $(3).rc, .log and .seconds beside it
+rx_sim = run=$(2)/$(3); rm -rf $$run; start=$$(date +%s); \
+	signoff sim $(1) $(4) -j 1 --out $$run > $$run.log 2>&1; echo $$? > $$run.rc; \
+	echo $$(( $$(date +%s) - start )) > $$run.seconds; \
+	echo "$(3): exit status $$(cat $$run.rc), $$(cat $$run.seconds) s"
+
+# GOUT and RFOUT with the loop closed (rx_dc) and open (rx_loopoff) at each corner; the held drop
+# is read from the closed loop at tt, then kept at every corner
+rx-loopoff: $(VENV)/ok
+	$(rx_gds)
+	@mkdir -p $(RX_BIAS_RUNS); status=0; \
+	for corner in $(RX_CORNERS); do \
+		$(call rx_sim,$(RX),$(RX_BIAS_RUNS),rx_dc.$$corner,rx_dc --corner $$corner --samples 0); \
+	done; \
+	held=$$($(PYTHON) -m lna.bias held $(RX_BIAS_RUNS)/rx_dc.tt --bench rx_dc --figure nw_below_vdd_mv) || { held=""; status=1; }; \
+	for corner in $(RX_CORNERS); do \
+		if [ -n "$$held" ]; then \
+			$(call rx_sim,$(RX),$(RX_BIAS_RUNS),rx_loopoff.$$corner,rx_loopoff --corner $$corner --samples 0 --at forward_bias_held_v=$$held); \
+		else \
+			rm -rf $(RX_BIAS_RUNS)/rx_loopoff.$$corner*; \
+		fi; \
+	done; \
+	$(PYTHON) -m lna.bias rx-loopoff --runs $(RX_BIAS_RUNS) --corners "$(RX_CORNERS)" --out doc/rx_loopoff.csv || status=1; \
+	exit $$status
+
+RX_CROSSING_BENCHES := rx_dc rx_rf rx_noise
+RX_CROSSING_RUNS := build/rx-crossings
+
+# the front end's shortest benches at every crossing corner of $(CROSSINGS), each run in a folder
+# of its own; the record is written before a crashed or empty run fails the target
+rx-crossings: $(VENV)/ok
+	$(rx_gds)
+	@rm -rf $(RX_CROSSING_RUNS); mkdir -p $(RX_CROSSING_RUNS); \
+	for bench in $(RX_CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			run=$(RX_CROSSING_RUNS)/$$bench.$$corner; \
+			{ signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 --out $$run; \
+				echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+		done; \
+	done; \
+	$(PYTHON) -m lna.crossings $(CROSSINGS) --runs $(RX_CROSSING_RUNS) --out doc/rx_crossings.rst \
+		--title "Front-end corner crossings" --command "make rx-crossings" \
+		--benches "$(RX_CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
+
+RX_MISMATCH_SAMPLES := 100
+RX_MISMATCH_CORNERS := tt sf_cold fs_hot
+RX_MISMATCH_RUNS := build/rx-mismatch
+RX_MISMATCH_FIGURES := gout_off_mv rfout_off_mv gout_rfout_mv nw_below_vdd_mv
+
+# GOUT, RFOUT and NW over fixed seeds at tt and where NW idles nearest each end of its range,
+# three simulations at a time; the record is written before a failed run fails the target
+rx-mismatch: $(VENV)/ok
+	$(rx_gds)
+	@mkdir -p $(RX_MISMATCH_RUNS); status=0; \
+	for corner in $(RX_MISMATCH_CORNERS); do \
+		run=$(RX_MISMATCH_RUNS)/rx_dc.$$corner; rm -rf $$run; start=$$(date +%s); \
+		signoff sim $(CONFIG) rx_dc --corner $$corner --samples $(RX_MISMATCH_SAMPLES) -j 3 --out $$run > $$run.log 2>&1; \
+		echo $$? > $$run.rc; echo $$(( $$(date +%s) - start )) > $$run.seconds; \
+		echo "rx_dc.$$corner: exit status $$(cat $$run.rc), $$(cat $$run.seconds) s"; \
+	done; \
+	for corner in $(RX_MISMATCH_CORNERS); do \
+		run=$(RX_MISMATCH_RUNS)/rx_dc.$$corner; \
+		$(PYTHON) -m lna.mismatch $$run --out doc/rx_mismatch.csv --status $$run.rc --bench rx_dc --corner $$corner \
+			--samples $(RX_MISMATCH_SAMPLES) --case rx_dc_$$corner --figures $(RX_MISMATCH_FIGURES) \
+			--command "make rx-mismatch" \
+			--about "rx_dc bench at $$corner, settled transient with the loop closed, fixed seeds 1 to $(RX_MISMATCH_SAMPLES)" \
+			|| status=1; \
+	done; \
+	exit $$status
+
+RX_LINEARITY_RUNS := build/rx-linearity
+RX_LINEARITY_CORNERS := tt ss_cold ff_hot
+
+# the chain's compression point and IIP3 at the switch load, one timed run for each bench and corner;
+# the record and its plot are written before a failed run fails the target
+rx-linearity: $(VENV)/ok
+	$(rx_gds)
+	@mkdir -p $(RX_LINEARITY_RUNS); \
+	for bench in rx_p1db rx_im3; do \
+		for corner in $(RX_LINEARITY_CORNERS); do \
+			$(call rx_sim,$(RX),$(RX_LINEARITY_RUNS),$$bench.$$corner,$$bench --corner $$corner --samples 0); \
+		done; \
+	done; \
+	$(PYTHON) -m lna.linearity record --chain rx --runs $(RX_LINEARITY_RUNS) --corners "$(RX_LINEARITY_CORNERS)" \
+		--csv doc/rx_linearity.csv --png doc/rx_linearity.png --command "make rx-linearity"

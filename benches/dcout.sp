@@ -38,12 +38,15 @@ meas tran div_v avg div from=22u to=24u
 meas tran gate_v avg gate from=22u to=24u
 meas tran repmain_v avg repmain from=22u to=24u
 meas tran nwell_v avg xdut.nw from=22u to=24u
+let nw_below = v(vdd) - v(xdut.nw)
+meas tran nw_below_v avg nw_below from=22u to=24u
 let vout_off_mv = off_v*1e3
 let vout_err_mv = abs(off_v)*1e3
 let replica_mv = rep_v*1e3
 let divider_mv = div_v*1e3
 let gate_mv = gate_v*1e3
 let replica_to_main_mv = repmain_v*1e3
-print vout_err_mv vout_off_mv replica_mv divider_mv gate_mv replica_to_main_mv
+let nw_below_vdd_mv = nw_below_v*1e3
+print vout_err_mv vout_off_mv replica_mv divider_mv gate_mv replica_to_main_mv nw_below_vdd_mv
 .endc
 .end

@@ -133,6 +133,24 @@ SEQUENCER_PINS = [
 ]
 
 
+# receiver front end: nerveless_rx, present when the configuration has its benches
+RX_RF, RX_DC, RX_WAKE = "rx_rf", "rx_dc", "rx_wake"
+RX_PINS = [
+    ("RFIN", "input", "RF input from the 50 ohm port, as on nerveless_lna"),
+    ("OUT", "output", "RF current into the mixer's switches, through the 2 pF output capacitor"),
+    ("VDD", "supply", "supply of the lna's blocks"),
+    ("VDDG", "supply", "supply of the transconductor, on a pin of its own, within 10 mV of VDD at DC"),
+    ("VSS", "ground", "ground, common to both"),
+    ("IBIAS", "input", "bias current, as on nerveless_lna"),
+    ("BIAS_EN", "input", "as on nerveless_lna; the transconductor sleeps and wakes with the lna"),
+    ("FAST_EN", "input", "as on nerveless_lna"),
+]
+RX_FIGURES = {
+    RX_RF: ["lna_gain_db"],
+    RX_DC: ["gout_rfout_mv", "nw_below_vdd_mv", "gm_power_uw"],
+    RX_WAKE: ["rfout_wake_us", "gout_wake_us"],
+}
+
 class DatasheetError(Exception):
     pass
 
@@ -936,7 +954,7 @@ def power_down(run, config, found, sources, counts):
         "on the mirror line.",
         "",
         *table(["Corner", "VDD current asleep, IBIAS off (nA)", "VDD current asleep, IBIAS on (nA)",
-                "Wake-up time (us)", "Largest current through the CTRL to NW join while waking (uA)",
+                "Wake-up time (us)", "Junction current at the deepest forward bias while waking (uA)",
                 "Gain of the tone after the wake-up (dB)", "Source"], body, [10, 16, 16, 14, 18, 16, 10]),
     ]
     if tt_sleep is not None:
@@ -1076,6 +1094,45 @@ def pair_text(pair, where):
     if len(nets) != 2 or not all(nets):
         raise DatasheetError(f"{where}: {pair!r} is not a pair of nets")
     return f"{nets[0].upper()} to {nets[1].upper()}"
+
+
+def front_end(run, config, sources):
+    """The receiver front end nerveless_rx, when the configuration has its benches."""
+    if not all(bench in config.benches for bench in RX_FIGURES):
+        return []
+    corners = [corner["name"] for corner in config.corners]
+    figures = {bench: bench_figures(run, config, bench, names) for bench, names in RX_FIGURES.items()}
+    source = bench_source(config, sources, RX_RF)
+    body = [[corner, fmt(figures[RX_RF][corner]["lna_gain_db"]),
+             *(fmt(figures[RX_DC][corner][name]) for name in RX_FIGURES[RX_DC]),
+             *(fmt(figures[RX_WAKE][corner][name]) for name in RX_FIGURES[RX_WAKE]), source] for corner in corners]
+    return [
+        *heading("Receiver front end", "="),
+        "nerveless_rx is the receiver front end: nerveless_lna with the transconductor of the mixer (nerveless_gm) "
+        "placed against RFOUT. The transconductor is an inverter of 14 units of the lna's own unit finger pair with "
+        "its gates at VDD/2 from a divider of its own (REFG, on VDDG) through 34.6 kohm, its input coupled from RFOUT "
+        "by 1.2 pF and its output into the mixer's switches by 2 pF. Its PMOS bulks sit on NW, the well that the "
+        "lna's error amplifier drives, so the lna's replica loop holds GOUT at VDD/2 as it holds RFOUT, to within "
+        "the transconductor's own mismatch, and no second loop is needed. Its divider's header takes BIAS_OFF, so it "
+        "sleeps and wakes with the lna.",
+        "",
+        *heading("Pins of nerveless_rx", "-"),
+        *table(["Pin", "Direction", "Function"], [list(pin) for pin in RX_PINS], [12, 12, 76]),
+        "NW is set against VDD, so each millivolt between VDD and VDDG moves GOUT by about 14 mV. The benches feed "
+        "both from one source, each through its own 0.5 ohm and 1 nH with 10 pF beside each pin, and load OUT with "
+        "100 ohm of rppd and 50 fF of cap_cmim to VSS in place of the switches and the baseband amplifier. The "
+        "transconductances are the current in that resistor over half the port's EMF and over the voltage at RFOUT. "
+        "The noise figure is read as that current, with the resistor noiseless because its noise belongs to the "
+        "mixer. The rows of the front end (``rx_``, ``gm_`` and ``gout_``) are in the table of electrical "
+        "characteristics.",
+        "",
+        *table(["Corner", "LNA gain into the transconductor, from EMF/2 (dB)", "GOUT - RFOUT (mV)",
+                "NW below VDD (mV)", "VDDG power (uW)", "RFOUT settled after BIAS_EN (us)",
+                "GOUT settled after BIAS_EN (us)", "Source"], body, [10, 16, 12, 12, 12, 14, 14, 10]),
+        f"Figures from the logs of the {RX_RF}, {RX_DC} and {RX_WAKE} benches of ``signoff run {config.path}`` in "
+        f"{run}.",
+        "",
+    ]
 
 
 def input_rating(record):
@@ -1450,6 +1507,7 @@ def render(root, run, core_run, records, gds, area_table, report, out):
     lines += electrical(root, config, core_config, found, core_found, model, sources)
     lines += power_down(run, config, found, sources, counts)
     lines += sequencer(run, config, found, sources, counts)
+    lines += front_end(run, config, sources)
     lines += input_rating(loaded["rating"])
     lines += mismatch(loaded["mismatch"], loaded["loopoff"], corners)
     lines += well_range(loaded["junction"])

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, and rows 14 to 18 the review of the plan for the power-down and wake-up. Rows 15 to 18 are covered by the benches of the wake-up sequencer lna_wake and by the wake-up cases outside CI (``make wakeup-cases``, ``doc/wakeup_cases.rst``). Figures are from the extracted core with the match, coupling and divider as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, rows 14 to 18 the review of the plan for the power-down and wake-up, and rows 19 to 23 the review of the plan for the mixer's transconductor. Rows 15 to 18 are covered by the benches of the wake-up sequencer lna_wake and by the wake-up cases outside CI (``make wakeup-cases``, ``doc/wakeup_cases.rst``). Figures are from the extracted core with the match, coupling and divider (and, for rows 19 to 23, the transconductor) as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - One fixed count cannot put READY within 1 us of the settled output at every corner, and the wake-up is set by the divider's time constant, not by the loop: ss_cold needs the bypass closed for 8.1 time constants (2.45 us) before A0 times the error left on REF is under 5 mV.
      - serious
      - FAST_EN closes a transmission gate across Rg (NMOS 1 um, PMOS 2 um, 27 kohm at ss_cold in the same run), so REF and G charge together, for 3 us (96 cycles at 32 MHz). The gate is small so that the charge it leaves on G when it opens is a few fC. The target is READY at most 5 us after EN and never before the output is within 5 mV.
-     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The largest current through the CTRL to NW join is 0.64 uA (fs_hot). With the routed lna_wake acting (wakeup bench), READY comes 4.09 us after EN at every corner, 1.78 us (sf_cold) to 2.57 us (ff_hot) after RFOUT is within 5 mV for good (rows ``ready_time`` and ``ready_margin``), and the tone after READY has 11.2 dB of gain at ss_cold (row ``wakeup_function``).
+     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The junction current at the deepest forward bias reached is at most 0.56 uA (fs_hot), read from a DC sweep after the transient, and the largest current through the CTRL to NW join, which also carries the well's charging current, is 0.64 uA (``doc/notes/wake-junction-figure.md``; with BIAS_EN dropped and raised again at ss_cold, ``make wake-cases`` and ``doc/wake_cases.rst``, the join peaks at 4.3 and 5.2 uA while the junction carries 0.0006 uA). With the routed lna_wake acting (wakeup bench), READY comes 4.09 us after EN at every corner, 1.78 us (sf_cold) to 2.57 us (ff_hot) after RFOUT is within 5 mV for good (rows ``ready_time`` and ``ready_margin``), and the tone after READY has 11.2 dB of gain at ss_cold (row ``wakeup_function``).
    * - 16
      - Going to sleep needed clock edges: the radio drops EN and stops its crystal within the synchroniser and state edges, the state stays ON and the part draws 366 uA for the whole sleep.
      - serious
@@ -102,3 +102,28 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - minor
      - The logic enters the wake-up bench as the routed gate netlist on the kit's standard-cell SPICE, powered from DVDD through a source impedance. Each receiver in lna_core has a pull-down on its input (0.15 um by 10 um, at most 2.4 uA from a driven line, at ff_hot), so an unpowered sequencer leaves the part asleep.
      - Rows ``ready_time``, ``ready_margin`` and ``wakeup_function`` (wakeup bench, routed lna_wake on DVDD through 0.5 ohm and 1 nH) at every corner. Cases of ``make wakeup-cases`` (``doc/wakeup_cases.rst``): with DVDD held at 0 V and EN, RST_N and CLK driven, BIAS_EN and FAST_EN stay within 1.1 mV of VSS and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. DVDD at 1.26 V against VDD at 1.14 V at ss_cold, and at 1.14 V against 1.26 V at ff_hot, give READY 4.09 us after EN, 2.35 and 2.57 us after RFOUT has settled, and 11.2 and 17.1 dB of gain after it. At tt, DVDD at 1.14 V against VDD at 1.26 V and the reverse give READY 2.31 and 2.32 us after RFOUT has settled, with 16.2 and 14.5 dB of gain. The wakeup bench was not run at the nine crossing corners of ``doc/crossings.rst``.
+   * - 19
+     - The transconductor missed 2.5 mS at ss_cold, and a loop of its own could not meet transconductance, GOUT mismatch and power together: 12 units gave 2.39 mS from RFOUT, and 13 units needed a 3-unit replica for a GOUT sigma of 85 mV at 496 uW of the 500 uW.
+     - serious
+     - The transconductor takes the LNA's replica bias: its PMOS bulks sit on NW, with no replica or error amplifier of its own, and its gates on a divider of their own (row 23). 14 units, from ``lna/budget.py`` (``make budget``), which gives 2.63 mS at ss_cold from the array bench's unit figures with the input and output divisions, 5 % over the limit, and 420 uW at tt with the divider. Co's bottom plate is on OUT.
+     - Rows ``gm_transconductance`` (rx_rf bench): 2.64 mS at ss_cold, 4.74 mS at ff_hot. ``gout_sigma`` (rx_dc bench, 30 seeds at tt): 59.0 mV, against a budget of 65.6 mV. ``gm_power`` (rx_dc bench, tt): 419.8 uW. Planted fault ``gm_bulk_on_vddg`` (bulks on VDDG) is caught by ``gout_dc_error``.
+   * - 20
+     - The chain's noise figure sat at the 7 dB limit at ss_cold, each added unit loading the capacitive RFOUT, and a bench reading V(OUT) would count the load resistor's noise, which belongs to the mixer.
+     - serious
+     - The transconductor is placed against RFOUT on a 40 um route (4 fF), and the noise is read as the load current with the load resistor noiseless. With the planned 2 pF of Cc the rx_noise bench still read 7.07 dB at ss_cold, and no unit count from 10 to 18 met both rows, so Cc is 1.2 pF (``doc/notes/rx-noise-figure.md``).
+     - Row ``rx_noise_figure`` (rx_noise bench): 6.95 dB at ss_cold, 5.58 dB at tt. At the crossings (``make rx-crossings``, ``doc/rx_crossings.rst``) it is missed, and listed there, at ss, 1.14 V and 85 C (8.13 dB, where the LNA alone reads 6.74 dB), at sf, 1.14 V and 85 C (7.38 dB) and at ss transistors with bcs passives (7.08 dB).
+   * - 21
+     - GOUT settled late, because a slow input high-pass passes RFOUT's last settling after the bypass opens to GOUT times A0: 4.8 to 6.1 us after EN against 5 us with 298 kohm and 2 pF.
+     - serious
+     - Rgm of 34.6 kohm rhigh with Cc of 1.2 pF and the gate side, about 45 ns, and no bypass. Its noise is 0.04 of the noise factor at ss_cold.
+     - Row ``rx_wake_time`` (rx_wake bench, the wake bench's sequence): RFOUT and GOUT both within 5 mV 3.10 us (fs_hot) to 3.28 us (ss_cold) after BIAS_EN.
+   * - 22
+     - The plan's noise arithmetic took the bench load's share of the LNA's noise factor as 0.19, where a noise run of the extracted LNA gives 0.40.
+     - minor
+     - The chain's figure comes from the rx_noise bench on the whole front end, and the transconductor's share from ``lna/budget.py`` (gm_noise_factor, with the LNA's gain into it from the rx_rf bench).
+     - Row ``rx_noise_figure``; ``make budget``.
+   * - 23
+     - The first form of the shared-well plan hung the transconductor's gates on the LNA's REF, which closed a second loop through the replica: RFOUT reached REF through Cc and Rgm, and the shared loop oscillated near 750 kHz with NW swinging 0.49 to 1.12 V.
+     - serious
+     - The gates are biased from REFG, a second lna_divider on VDDG with its header on BIAS_OFF, so nothing of RFOUT reaches REF.
+     - Rows ``rx_loop_phase_margin`` (rx_loop bench, the LNA's loop probe with the transconductor on NW): 80.4 degrees (ff_hot) to 92.6 degrees (ss_cold). ``rx_startup`` (rx_startup bench): RFOUT and GOUT within 5 mV 5.6 us (ff_hot) to 12.0 us (ss_cold) after the ramp starts. ``rx_wake_time``: after settling NW moves by under 0.001 mV and OUTR by under 0.0004 mV at every corner, so the loop does not oscillate.

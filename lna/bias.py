@@ -7,10 +7,12 @@ import re
 import sys
 from pathlib import Path
 
-from lna.mismatch import RunError, check_status, netlist_of, read_log, value_of
+from lna.mismatch import RunError, check_status, netlist_of, read_log, unit_of, value_of
 
 LOOPOFF_COLUMNS = ["corner", "vdd_v", "temp_c", "nw_forward_bias_loop_on_v", "vout_loop_on_mv", "vout_loop_off_mv",
                    "forward_bias_held_v", "netlist", "run", "note"]
+RX_LOOPOFF_COLUMNS = ["corner", "vdd_v", "temp_c", "nw_forward_bias_loop_on_v", "rfout_loop_on_mv", "gout_loop_on_mv",
+                      "rfout_loop_off_mv", "gout_loop_off_mv", "forward_bias_held_v", "netlist", "run", "note"]
 JUNCTION_COLUMNS = ["corner", "temp_c", "idle_forward_bias_v", "idle_junction_current_na", "deep_forward_bias_v",
                     "deep_junction_current_na", "shallow_forward_bias_v", "pnp_substrate_current_na_idle",
                     "pnp_substrate_current_na_deep", "netlist", "run", "note"]
@@ -173,6 +175,50 @@ def loopoff_rows(runs, corners, idle_name):
     return rows, failures, netlists, held_from, idle.folder
 
 
+def held_drop(run, bench, figure):
+    """VDD - NW in volts from a closed-loop run at tt, from a figure printed in V or mV."""
+    value = Run(Path(run).parent, Path(run).name, bench, "tt").value(figure)
+    scale = {"V": 1.0, "mV": 1e-3}.get(unit_of(figure))
+    if scale is None:
+        raise RunError(f"{figure} is printed in neither V nor mV")
+    return value * scale
+
+
+def rx_loopoff_rows(runs, corners, idle_name, idle_figure):
+    """Rows of the front end: rx_dc runs with the loop closed, rx_loopoff runs with the well held."""
+    idle = Path(runs, idle_name)
+    try:
+        held_from = _number(held_drop(idle, "rx_dc", idle_figure), 6)
+    except (RunError, OSError) as error:
+        held_from = f"unknown ({error})"
+    rows, failures, netlists = [], [], []
+    for corner in corners:
+        loop_on = Run(runs, f"rx_dc.{corner}", "rx_dc", corner)
+        loop_off = Run(runs, f"rx_loopoff.{corner}", "rx_loopoff", corner)
+        row = {"corner": corner, "run": f"{loop_on.folder}, {loop_off.folder}"}
+        try:
+            vdd, temp = loop_on.conditions()
+            row.update(vdd_v=f"{vdd:g}", temp_c=f"{temp:g}")
+            row["nw_forward_bias_loop_on_v"] = _number(loop_on.value("nw_below_vdd_mv") * 1e-3)
+            row["rfout_loop_on_mv"] = _number(loop_on.value("rfout_off_mv"))
+            row["gout_loop_on_mv"] = _number(loop_on.value("gout_off_mv"))
+            row["rfout_loop_off_mv"] = _number(loop_off.value("rfout_off_mv"))
+            row["gout_loop_off_mv"] = _number(loop_off.value("gout_off_mv"))
+            row["forward_bias_held_v"] = _number(loop_off.value("forward_bias_v"), 6)
+            if loop_off.conditions() != (vdd, temp):
+                raise RunError("the loop-on and loop-off runs differ in supply or temperature")
+            netlist = netlist_of(loop_off.folder)
+            if netlist_of(loop_on.folder) != netlist:
+                raise RunError("the loop-on and loop-off runs used different netlists")
+            row["netlist"] = netlist
+            netlists.append(netlist)
+        except (RunError, OSError) as error:
+            row["note"] = f"failed: {error}"
+            failures.append(f"{corner}: {error}")
+        rows.append(row)
+    return rows, failures, netlists, held_from, idle
+
+
 def junction_rows(runs, corners):
     rows, failures, netlists, estimates = [], [], [], {}
     for corner in corners:
@@ -228,26 +274,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.bias", description="Bias characterisation records.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    held = commands.add_parser("held", help="print the forward bias of the closed loop from a loopoff_idle run")
+    held = commands.add_parser("held", help="print the forward bias of the closed loop from a run at tt")
     held.add_argument("run", help="the run folder, with its .rc beside it")
+    held.add_argument("--bench", default="loopoff_idle")
+    held.add_argument("--figure", default="nw_forward_bias_v", help="VDD - NW as the bench prints it, in V or mV")
 
     arguments = commands.add_parser("pnp-args", help="print the --at arguments of the pnp bench")
     arguments.add_argument("run", help="the wellrange run folder at the corner")
     arguments.add_argument("--gds", default="build/gds/lna_core.gds")
 
     loopoff = commands.add_parser("loopoff", help="write doc/loopoff.csv")
+    rx_loopoff = commands.add_parser("rx-loopoff", help="write doc/rx_loopoff.csv")
     junction = commands.add_parser("junction", help="write doc/junction.csv")
-    for command, out in ((loopoff, "doc/loopoff.csv"), (junction, "doc/junction.csv")):
-        command.add_argument("--runs", default="build/bias")
+    for command, out, runs in ((loopoff, "doc/loopoff.csv", "build/bias"),
+                               (rx_loopoff, "doc/rx_loopoff.csv", "build/rx-bias"),
+                               (junction, "doc/junction.csv", "build/bias")):
+        command.add_argument("--runs", default=runs)
         command.add_argument("--corners", required=True, help="corner names, separated by spaces")
         command.add_argument("--out", default=out)
         command.add_argument("--date", default=datetime.date.today().isoformat())
     loopoff.add_argument("--idle", default="loopoff_idle.tt", help="the loopoff_idle run in the runs folder")
+    rx_loopoff.add_argument("--idle", default="rx_dc.tt", help="the closed-loop run at tt in the runs folder")
+    rx_loopoff.add_argument("--idle-figure", default="nw_below_vdd_mv", help="VDD - NW as that run prints it")
+    rx_loopoff.add_argument("--command", default="make rx-loopoff", dest="make")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "held":
-            print(_number(Run(Path(args.run).parent, Path(args.run).name, "loopoff_idle", "tt").value("nw_forward_bias_v"), 6))
+            print(_number(held_drop(args.run, args.bench, args.figure), 6))
             return 0
         if args.command == "pnp-args":
             corner = Path(args.run).name.partition(".")[2]
@@ -268,6 +322,17 @@ def main(argv=None):
             "levels: vout is Vout - VDD/2 and the forward bias is VDD - NW",
         ]
         write_csv(args.out, _header("lna/bias.py", "make loopoff", args.date, netlists, notes), LOOPOFF_COLUMNS, rows)
+    elif args.command == "rx-loopoff":
+        rows, failures, netlists, held_from, idle = rx_loopoff_rows(args.runs, corners, args.idle, args.idle_figure)
+        notes = [
+            "loop on: rx_dc bench, settled transient averaged over 22 to 24 us",
+            f"loop off: rx_loopoff bench (op), CTRL on its own node, NW held by an ideal source at VDD - {held_from} V "
+            "at every corner, the transconductor's bulks on NW through its route as in nerveless_rx",
+            f"held drop: forward bias of the closed loop at tt (rx_dc bench, {idle})",
+            "levels: rfout and gout are V - VDD/2 with VDD at its pin after the bond wire, and the forward bias is "
+            "VDD - NW",
+        ]
+        write_csv(args.out, _header("lna/bias.py", args.make, args.date, netlists, notes), RX_LOOPOFF_COLUMNS, rows)
     else:
         rows, failures, netlists, estimates = junction_rows(args.runs, corners)
         notes = [

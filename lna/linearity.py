@@ -1,14 +1,17 @@
 """Input compression point and IIP3 from the tone transients of runs/linearity_p1db.sp and
-runs/linearity_im3.sp.
+runs/linearity_im3.sp, and of the front end's runs/rx_p1db.sp and runs/rx_im3.sp.
 
-``python3 -m lna.linearity post p1db|im3`` reads the run folder named by SIGNOFF_DIR and prints
-``name = value`` lines. ``python3 -m lna.linearity record`` reads the runs that
-``make linearity`` leaves and writes the record and its plot.
+``python3 -m lna.linearity post p1db|im3|rx_p1db|rx_im3`` reads the run folder named by
+SIGNOFF_DIR and prints ``name = value`` lines. ``python3 -m lna.linearity record`` reads the
+runs that ``make linearity`` (or ``make rx-linearity`` with ``--chain rx``) leaves and writes
+the record and its plot.
 
 Input power is the available power of each tone from the 50 ohm port, (EMF/2)^2 / (2 * 50),
-with the EMF amplitude fitted from v(emf). Gain is from EMF/2 to RFOUT. Every amplitude
-comes from a least-squares fit at the known frequencies over a window that holds a whole
-number of periods of each of them.
+with the EMF amplitude fitted from v(emf). The lna's gain is from EMF/2 to RFOUT. The front
+end's output is the current in the switch load, i(vload), so its gain is a transconductance
+from EMF/2, in dB re 1 S, and its small-signal figure is given in mS. Every amplitude comes
+from a least-squares fit at the known frequencies over a window that holds a whole number of
+periods of each of them.
 """
 
 import argparse
@@ -21,6 +24,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from lna.mismatch import RunError, netlist_of
 from lna.raw import find_plot, read_raw
 from lna.rfchar import number, read_run, read_values, run_label, write_record
 
@@ -31,9 +35,45 @@ SLOPE_TOLERANCE = 0.5
 EMF_RESIDUAL = 1e-3
 P1DB_SETTINGS = ("f1", "levels", "dwell_periods", "fit_periods")
 IM3_SETTINGS = ("f1", "f2", "levels", "dwell", "window")
-SHOWN_ON_FAILURE = ("small_signal_gain_db", "im3_slope")
-BENCHES = {"input_p1db_dbm": "p1db", "small_signal_gain_db": "p1db", "iip3_dbm": "im3", "im3_slope": "im3"}
-COLUMNS = ["corner", "input_p1db_dbm", "iip3_dbm", "im3_slope", "small_signal_gain_db", "netlist", "run"]
+SHOWN_ON_FAILURE = ("small_signal_gain_db", "small_signal_gm_ms", "im3_slope")
+BENCHES = {"input_p1db_dbm": "p1db", "small_signal_gain_db": "p1db", "small_signal_gm_ms": "p1db",
+           "iip3_dbm": "im3", "im3_slope": "im3"}
+
+
+@dataclass(frozen=True)
+class Chain:
+    p1db: str
+    im3: str
+    output: str
+    small_signal: str
+    gain_label: str
+    tone_label: str
+    notes: tuple = ()
+    # largest change over the second half of a level's dwell, from a window half a dwell before
+    # the fitted one: gain of the compression sweep, and IIP3 of each two-tone level
+    settled_gain_db: float | None = None
+    settled_iip3_db: float | None = None
+
+    @property
+    def columns(self):
+        return ["corner", "input_p1db_dbm", "iip3_dbm", "im3_slope", self.small_signal, "netlist", "run"]
+
+    def kind(self, bench):
+        return {self.p1db: "p1db", self.im3: "im3"}[bench]
+
+
+CHAINS = {
+    "lna": Chain("p1db", "im3", "v(rfout)", "small_signal_gain_db", "gain from EMF/2 to RFOUT (dB)",
+                 "output tone (dBV, peak)"),
+    "rx": Chain("rx_p1db", "rx_im3", "i(vload)", "small_signal_gm_ms",
+                "load current over EMF/2 (dB re 1 S)", "load current tone (dBA, peak)",
+                ("output: the current in the switch load (ammeter vload), so every level is a current",
+                 "small_signal_gm_ms: load current over EMF/2 at the lowest level of the compression sweep",
+                 "settling: every level's gain, and every two-tone level's IIP3, is read again half a dwell "
+                 "earlier and must agree within 0.05 dB and 0.25 dB"),
+          settled_gain_db=0.05, settled_iip3_db=0.25),
+}
+CHAIN_OF = {bench: chain for chain in CHAINS.values() for bench in (chain.p1db, chain.im3)}
 
 
 def tone_fit(t, v, t_start, t_stop, frequencies, points_per_period=64):
@@ -150,44 +190,76 @@ def fitted(time, trace, window, frequencies, name):
     return amplitudes
 
 
-def traces(folder, name, settings):
+def traces(folder, name, settings, output="v(rfout)"):
     folder = Path(folder)
     values = read_values(folder / f"{name}.txt", settings)
-    plot = find_plot(read_raw(folder / f"{name}.raw"), ["time", "v(rfout)", "v(emf)"])
-    return values, np.asarray(plot.vectors["time"]).real, plot.vectors["v(emf)"], plot.vectors["v(rfout)"]
+    plot = find_plot(read_raw(folder / f"{name}.raw"), ["time", output, "v(emf)"])
+    return values, np.asarray(plot.vectors["time"]).real, plot.vectors["v(emf)"], plot.vectors[output]
 
 
-def analyse_p1db(folder, result: Result):
-    settings, time, emf, out = traces(folder, "p1db", P1DB_SETTINGS)
+def tone_gain(time, emf, out, window, f1, output):
+    """(available input power in dBm, gain from EMF/2 in dB) of one level."""
+    emf_amplitude = fitted(time, emf, window, [f1], "v(emf)")[0]
+    out_amplitude = fitted(time, out, window, [f1], output)[0]
+    if out_amplitude == 0:
+        raise ValueError("no tone at the output")
+    return float(available_dbm(emf_amplitude)), float(20 * np.log10(out_amplitude / (emf_amplitude / 2)))
+
+
+def analyse_p1db(folder, result: Result, bench="p1db"):
+    chain = CHAIN_OF[bench]
+    output = chain.output
+    settings, time, emf, out = traces(folder, bench, P1DB_SETTINGS, output)
     f1 = settings["f1"]
+    dwell = settings["dwell_periods"] / f1
     pin, gain = [], []
     for level in range(int(settings["levels"])):
-        stop = (level + 1) * settings["dwell_periods"] / f1
+        stop = (level + 1) * dwell
         window = (stop - settings["fit_periods"] / f1, stop)
-        emf_amplitude = fitted(time, emf, window, [f1], "v(emf)")[0]
-        out_amplitude = fitted(time, out, window, [f1], "v(rfout)")[0]
-        if out_amplitude == 0:
-            raise ValueError("no tone at the output")
-        pin.append(float(available_dbm(emf_amplitude)))
-        gain.append(20 * np.log10(out_amplitude / (emf_amplitude / 2)))
+        power, level_gain = tone_gain(time, emf, out, window, f1, output)
+        if chain.settled_gain_db is not None:
+            half = round(settings["dwell_periods"] / 2) / f1
+            early = tone_gain(time, emf, out, (window[0] - half, window[1] - half), f1, output)[1]
+            if abs(level_gain - early) > chain.settled_gain_db:
+                raise ValueError(f"the level at {power:.1f} dBm has not settled: its gain moves by "
+                                 f"{level_gain - early:+.3f} dB over the last half of its dwell")
+        pin.append(power)
+        gain.append(level_gain)
     result.pin_dbm, result.gain_db = np.array(pin), np.array(gain)
     result.small_signal_gain_db = float(gain[0])
     result.input_p1db_dbm, _ = compression_point(pin, gain)
 
 
-def analyse_im3(folder, result: Result):
-    settings, time, emf, out = traces(folder, "im3", IM3_SETTINGS)
+def two_tone_level(time, emf, out, window, f1, f2, output):
+    """(available power of each tone in dBm, mean tone and larger product in dB) of one level."""
+    power = np.mean(available_dbm(fitted(time, emf, window, [f1, f2], "v(emf)")))
+    amplitudes = fitted(time, out, window, [f1, f2, 2 * f1 - f2, 2 * f2 - f1], output)
+    if np.any(amplitudes == 0):
+        raise ValueError("a tone or product is missing at the output")
+    return power, np.mean(20 * np.log10(amplitudes[:2])), 20 * np.log10(amplitudes[2:].max())
+
+
+def analyse_im3(folder, result: Result, bench="im3"):
+    chain = CHAIN_OF[bench]
+    output = chain.output
+    settings, time, emf, out = traces(folder, bench, IM3_SETTINGS, output)
     f1, f2 = settings["f1"], settings["f2"]
     pin, fundamental, im3 = [], [], []
     for level in range(int(settings["levels"])):
         stop = (level + 1) * settings["dwell"]
         window = (stop - settings["window"], stop)
-        pin.append(np.mean(available_dbm(fitted(time, emf, window, [f1, f2], "v(emf)"))))
-        amplitudes = fitted(time, out, window, [f1, f2, 2 * f1 - f2, 2 * f2 - f1], "v(rfout)")
-        if np.any(amplitudes == 0):
-            raise ValueError("a tone or product is missing at the output")
-        fundamental.append(np.mean(20 * np.log10(amplitudes[:2])))
-        im3.append(20 * np.log10(amplitudes[2:].max()))
+        power, tone, product = two_tone_level(time, emf, out, window, f1, f2, output)
+        if chain.settled_iip3_db is not None:
+            half = settings["dwell"] / 2
+            _, early_tone, early_product = two_tone_level(time, emf, out, (window[0] - half, window[1] - half),
+                                                          f1, f2, output)
+            moved = ((tone - product) - (early_tone - early_product)) / 2
+            if abs(moved) > chain.settled_iip3_db:
+                raise ValueError(f"the two-tone level at {power:.1f} dBm has not settled: its IIP3 moves by "
+                                 f"{moved:+.2f} dB over the last half of its dwell")
+        pin.append(power)
+        fundamental.append(tone)
+        im3.append(product)
     result.two_tone_dbm, result.fundamental_dbv, result.im3_dbv = map(np.array, (pin, fundamental, im3))
     result.iip3_levels_dbm, result.im3_slope = intercept(pin, fundamental, im3)
     result.iip3_dbm = float(np.mean(result.iip3_levels_dbm))
@@ -201,20 +273,25 @@ def analyse_im3(folder, result: Result):
 ANALYSES = {"p1db": analyse_p1db, "im3": analyse_im3}
 
 
-def figures(result: Result) -> dict:
-    return {"small_signal_gain_db": result.small_signal_gain_db, "input_p1db_dbm": result.input_p1db_dbm,
+def figures(result: Result, chain: Chain = CHAINS["lna"]) -> dict:
+    small_signal = result.small_signal_gain_db
+    if chain.small_signal == "small_signal_gm_ms":
+        small_signal = 1e3 * 10 ** (small_signal / 20)
+    return {chain.small_signal: small_signal, "input_p1db_dbm": result.input_p1db_dbm,
             "iip3_dbm": result.iip3_dbm, "im3_slope": result.im3_slope}
 
 
 def post(bench, folder) -> int:
     result = Result()
+    chain = CHAIN_OF[bench]
+    kind = chain.kind(bench)
     try:
-        ANALYSES[bench](folder, result)
+        ANALYSES[kind](folder, result, bench)
         failure = ""
     except (OSError, ValueError) as error:
         failure = str(error)
-    for name, value in figures(result).items():
-        if BENCHES[name] == bench and math.isfinite(value):
+    for name, value in figures(result, chain).items():
+        if BENCHES[name] == kind and math.isfinite(value):
             print(f"{name} = {value:.6g}")
     if failure:
         print(f"lna.linearity {bench}: {failure}", file=sys.stderr)
@@ -222,7 +299,7 @@ def post(bench, folder) -> int:
     return 0
 
 
-def plot(results: dict, path):
+def plot(results: dict, path, chain: Chain = CHAINS["lna"]):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -246,12 +323,12 @@ def plot(results: dict, path):
                 right.plot(span, fundamental, "-", color=colour, linewidth=0.8)
                 right.plot(span, im3, "--", color=colour, linewidth=0.8)
     left.set_xlabel("available input power (dBm)")
-    left.set_ylabel("gain from EMF/2 to RFOUT (dB)")
+    left.set_ylabel(chain.gain_label)
     left.set_title("compression at 2.44 GHz, x = P1dB", fontsize=9)
     left.grid(True, linewidth=0.3)
     left.legend(fontsize=7)
     right.set_xlabel("available power of each tone (dBm)")
-    right.set_ylabel("output tone (dBV, peak)")
+    right.set_ylabel(chain.tone_label)
     right.set_title("tones (o) at 2.44 and 2.45 GHz, IM3 (s) at 2.43 and 2.46 GHz", fontsize=9)
     right.grid(True, linewidth=0.3)
     right.legend(fontsize=7)
@@ -261,37 +338,47 @@ def plot(results: dict, path):
     plt.close(figure)
 
 
+def netlist_named(run):
+    """Every netlist that signoff sim listed for the run, as in 'extracted core, schematic match,
+    coupling, divider, gm_array and gm_coupling'; empty when the run left none."""
+    try:
+        return netlist_of(run.folder)
+    except RunError:
+        return ""
+
+
 def record(args) -> int:
+    chain = CHAINS[args.chain]
     rows, results, failed = [], {}, False
     for corner in args.corners.split():
         result = Result()
         labels, netlists = [], []
-        for bench, analysis in ANALYSES.items():
+        for kind, bench in (("p1db", chain.p1db), ("im3", chain.im3)):
             run = read_run(args.runs, bench, corner)
             labels.append(run_label(run, args.root))
-            netlists.append(run.netlist)
+            netlists.append(run.netlist if args.chain == "lna" else netlist_named(run))
             try:
                 if run.failure:
                     raise ValueError(run.failure)
-                analysis(run.files, result)
+                ANALYSES[kind](run.files, result, bench)
             except (OSError, ValueError) as error:
-                result.failures[bench] = str(error)
+                result.failures[kind] = str(error)
             print(f"linearity {corner}: {bench} run {run.seconds or 0:.0f} s")
         results[corner] = result
 
         row = {"corner": corner, "netlist": next((netlist for netlist in netlists if netlist), ""), "run": " ".join(labels)}
-        for name, value in figures(result).items():
-            bench = BENCHES[name]
-            if math.isfinite(value) and (bench not in result.failures or name in SHOWN_ON_FAILURE):
+        for name, value in figures(result, chain).items():
+            kind = BENCHES[name]
+            if math.isfinite(value) and (kind not in result.failures or name in SHOWN_ON_FAILURE):
                 row[name] = number(value)
             else:
-                row[name] = f"failed: {result.failures.get(bench, 'not measured')}"
+                row[name] = f"failed: {result.failures.get(kind, 'not measured')}"
         failed |= bool(result.failures)
         rows.append(row)
-        print(f"linearity {corner}: " + ", ".join(f"{name} {row[name]}" for name in figures(result)))
+        print(f"linearity {corner}: " + ", ".join(f"{name} {row[name]}" for name in figures(result, chain)))
 
-    write_record(args.csv, "lna/linearity.py", args.command, COLUMNS, rows)
-    plot(results, args.png)
+    write_record(args.csv, "lna/linearity.py", args.command, chain.columns, rows, chain.notes)
+    plot(results, args.png, chain)
     return 1 if failed else 0
 
 
@@ -299,8 +386,8 @@ def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["post"]:
         folder = os.environ.get("SIGNOFF_DIR")
-        if len(argv) != 2 or argv[1] not in ANALYSES or not folder:
-            print("usage: SIGNOFF_DIR=FOLDER python3 -m lna.linearity post {p1db|im3}", file=sys.stderr)
+        if len(argv) != 2 or argv[1] not in CHAIN_OF or not folder:
+            print("usage: SIGNOFF_DIR=FOLDER python3 -m lna.linearity post {p1db|im3|rx_p1db|rx_im3}", file=sys.stderr)
             return 1
         return post(argv[1], Path(folder))
     parser = argparse.ArgumentParser(prog="python3 -m lna.linearity")
@@ -311,6 +398,8 @@ def main(argv=None) -> int:
     parser.add_argument("--png", required=True)
     parser.add_argument("--command", required=True)
     parser.add_argument("--root", default=".")
+    parser.add_argument("--chain", choices=sorted(CHAINS), default="lna",
+                        help="lna: p1db and im3 runs at RFOUT; rx: rx_p1db and rx_im3 runs at the switch load")
     return record(parser.parse_args(argv))
 
 

@@ -130,24 +130,60 @@ def check_status(path):
         raise RunError(f"signoff sim exit status {code}: {shown}")
 
 
-def rows_of(case, run, bench, corner, samples, figures, parts=(), status=None, log_name="run.log"):
-    """The rows of one case, and the reason when the run failed (rows then hold no numbers)."""
+def usable_range(run, corner):
+    """(shallow, deep) ends of the well's usable range in mV below VDD, from a wellrange run at the corner."""
+    log = read_log(Path(run, "spec", "wellrange", corner, "run.log"))
+    where = f"wellrange run {run} at {corner}"
+    shallow, deep = (value_of(log, name, where) * 1e3 for name in ("shallow_fwd_v", "deep_fwd_v"))
+    if not shallow < deep:
+        raise RunError(f"{where}: shallow end {shallow:.5g} mV is not above the deep end {deep:.5g} mV")
+    return shallow, deep
+
+
+def range_check(values, well, range_run, corner):
+    """(note, samples outside) for the well figure of every sample against the usable range."""
+    if well not in values:
+        raise RunError(f"{well} is not among the recorded figures")
+    if unit_of(well) != "mV":
+        raise RunError(f"{well} is not in mV below VDD")
+    shallow, deep = usable_range(range_run, corner)
+    series = values[well]
+    outside = [n for n, value in enumerate(series, 1) if not shallow <= value <= deep]
+
+    # the shallowest and deepest samples, and every one outside, with all their figures
+    order = sorted(range(1, len(series) + 1), key=lambda n: series[n - 1])
+    shown = sorted({order[0], order[-1], *outside}, key=lambda n: series[n - 1])
+    details = "; ".join(f"sample {n}: " + ", ".join(f"{name} {values[name][n - 1]:.4g}" for name in values)
+                        for n in shown)
+    note = (f"usable range {shallow:.4g} to {deep:.4g} mV below VDD from the wellrange run {range_run}; "
+            f"{len(outside)} of {len(series)} samples outside; {details}")
+    return note, outside
+
+
+def rows_of(case, run, bench, corner, samples, figures, parts=(), status=None, log_name="run.log", well_range=None):
+    """(rows of one case, reason when the run failed, samples outside the well range).
+
+    When the run failed its rows hold no numbers. well_range is (figure, wellrange run) or None."""
     shown = str(run)
     try:
         if status:
             check_status(status)
         netlist = netlist_of(run)
         values = collect(run, bench, corner, samples, figures, parts, log_name)
+        notes, outside = {}, []
+        if well_range:
+            well, range_run = well_range
+            notes[well], outside = range_check(values, well, range_run, corner)
     except (RunError, OSError) as error:
         return [{"case": case, "figure": name, "samples": samples, "unit": unit_of(name), "run": shown,
-                 "note": f"failed: {error}"} for name in figures], str(error)
+                 "note": f"failed: {error}"} for name in figures], str(error), []
     rows = []
     for name, series in values.items():
         low, mean, high, sigma = spread(series)
         rows.append({"case": case, "figure": name, "samples": len(series), "min": f"{low:.5g}",
                      "mean": f"{mean:.5g}", "max": f"{high:.5g}", "sigma": f"{sigma:.5g}",
-                     "unit": unit_of(name), "netlist": netlist, "run": shown, "note": ""})
-    return rows, ""
+                     "unit": unit_of(name), "netlist": netlist, "run": shown, "note": notes.get(name, "")})
+    return rows, "", outside
 
 
 def read_record(path):
@@ -207,11 +243,14 @@ def main(argv=None):
     parser.add_argument("--status", help="the file holding the exit status of the run, if one was saved")
     parser.add_argument("--log", default="run.log",
                         help="the file of each sample that holds the figures: run.log from the deck, post.log from a post step")
+    parser.add_argument("--range", metavar="RUN",
+                        help="a wellrange run at the same corner: every sample's well figure must lie in its usable range")
+    parser.add_argument("--well", default="nw_below_vdd_mv", help="the figure held to the range, in mV below VDD")
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     args = parser.parse_args(argv)
 
-    rows, failure = rows_of(args.case, args.run, args.bench, args.corner, args.samples, args.figures, args.parts,
-                            args.status, args.log)
+    rows, failure, outside = rows_of(args.case, args.run, args.bench, args.corner, args.samples, args.figures,
+                                     args.parts, args.status, args.log, args.range and (args.well, args.range))
     write_record(args.out, args.case, rows, args.command, args.about, args.date)
     if failure:
         print(f"lna.mismatch: {args.case}: {failure}", file=sys.stderr)
@@ -219,6 +258,10 @@ def main(argv=None):
     for row in rows:
         print(f"lna.mismatch: {args.case} {row['figure']}: sigma {row['sigma']} {row['unit']}, "
               f"mean {row['mean']}, {row['min']} to {row['max']} over {row['samples']} samples")
+    if outside:
+        print(f"lna.mismatch: {args.case}: {len(outside)} of {args.samples} samples outside the usable well range "
+              f"(samples {', '.join(map(str, outside))})", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -570,3 +570,53 @@ def test_missing_wakeup_raw_fails(tmp_path, capsys):
     assert plots.main(["--only", "wakeup", "--wakeup-raw", str(tmp_path / "wakeup.raw"), "--wakeup-out", str(out)]) == 1
     assert not out.exists()
     assert "wakeup.raw: no such raw file" in capsys.readouterr().err
+
+
+def with_front_end(inputs, tmp_path):
+    """The case with the front end's benches in its configuration and their logs in the run."""
+    root = copied_root(tmp_path)
+    config = root / "signoff" / "nerveless_lna.toml"
+    config.write_text(config.read_text() + "".join(
+        f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n' for bench in ("rx_rf", "rx_dc", "rx_wake")))
+    for number, corner in enumerate(CORNERS):
+        logs = {
+            ("rx_rf", "post.log"): f"lna_gain_db = {15 - number}\n",
+            ("rx_dc", "run.log"): f"gout_rfout_mv = -0.{number + 1}\nnw_below_vdd_mv = {300 + number}\n"
+                                  f"gm_power_uw = {400 + number}\n",
+            ("rx_wake", "run.log"): f"rfout_wake_us = 1.{number + 5}\ngout_wake_us = 3.{number + 1}\n",
+        }
+        for (bench, name), text in logs.items():
+            folder = inputs / "run" / "spec" / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / name).write_text(text)
+            if name == "post.log":
+                (folder / "run.log").write_text("")
+    return root
+
+
+def test_front_end_from_the_cases(inputs, tmp_path):
+    status, out = generate(inputs, with_front_end(inputs, tmp_path))
+    assert status == 0
+    text = out.read_text()
+
+    after = "Pins of nerveless_rx"
+    assert table_cells(text, "   * - VDDG", after)[0] == "supply"
+    assert table_cells(text, "   * - tt", after) == ["15.0", "-0.100", "300", "400", "1.50", "3.10", "1"]
+    assert table_cells(text, "   * - fs_hot", after) == ["11.0", "-0.500", "304", "404", "1.90", "3.50", "1"]
+    assert text.index("Wake-up sequencer\n") < text.index("Receiver front end\n") < text.index("Input power rating")
+
+
+def test_front_end_log_without_a_figure_fails(inputs, tmp_path, capsys):
+    root = with_front_end(inputs, tmp_path)
+    (inputs / "run" / "spec" / "rx_wake" / "sf_cold" / "run.log").write_text("rfout_wake_us = 1.8\n")
+    status, out = generate(inputs, root)
+
+    assert status == 1
+    assert not out.exists()
+    assert "rx_wake/sf_cold/run.log: no gout_wake_us" in capsys.readouterr().err
+
+
+def test_no_front_end_section_without_its_benches(inputs):
+    status, out = generate(inputs)
+    assert status == 0
+    assert "Receiver front end" not in out.read_text()

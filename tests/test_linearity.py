@@ -10,6 +10,7 @@ from lna import linearity
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"p1db": ROOT / "runs" / "linearity_p1db.sp", "im3": ROOT / "runs" / "linearity_im3.sp"}
+RX_DECKS = {"rx_p1db": ROOT / "runs" / "rx_p1db.sp", "rx_im3": ROOT / "runs" / "rx_im3.sp"}
 
 # y = a1 x - a3 x^3 driven from a matched 50 ohm port, so x is EMF/2
 A1 = 6.0
@@ -30,6 +31,12 @@ def closed_form_iip3():
 
 def cubic(x):
     return A1 * x - A3 * x**3
+
+
+def cubic_gain_at(dbm_level):
+    """Fundamental gain of the cubic for a tone of this available power, A1 less its compression."""
+    x = np.sqrt(0.1 * 10 ** (dbm_level / 10))
+    return A1 - 0.75 * A3 * x**2
 
 
 def uneven_time(stop, step, seed=1):
@@ -54,15 +61,40 @@ def cubic_deck(bench):
     return text
 
 
-@pytest.fixture(scope="module")
-def cubic_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("cubic")
-    for bench in DECKS:
-        (folder / f"{bench}.sp").write_text(cubic_deck(bench))
+def rx_cubic_deck(bench):
+    """The front end's deck with nerveless_rx and the switch load replaced by a cubic transconductor
+    of A1 mS into the load's ammeter, behind 50 ohm."""
+    text = RX_DECKS[bench].read_text()
+    edits = [
+        (r"(?m)^\.include cells/nerveless_rx\.sp$",
+         ".param vdd=1.2 dvdd=1.2\n.options reltol=1e-7 vntol=1e-12 abstol=1e-18"),
+        (r"(?m)^xdut .*$", f"rin rfin 0 50\nbcubic 0 nl i = {A1 * 1e-3}*v(rfin) - {A3 * 1e-3}*v(rfin)*v(rfin)*v(rfin)\n"
+                           "ribias ibias 0 1k"),
+        (r"(?m)^x(cl|rl) .*$", ""),
+    ]
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text)
+        assert count, f"deck edit {pattern!r} did not apply"
+    return text
+
+
+def run_decks(folder, decks):
+    for bench, text in decks.items():
+        (folder / f"{bench}.sp").write_text(text)
         result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=300)
         assert result.returncode == 0, result.stdout + result.stderr
     return folder
+
+
+@pytest.fixture(scope="module")
+def cubic_run(tmp_path_factory):
+    return run_decks(tmp_path_factory.mktemp("cubic"), {bench: cubic_deck(bench) for bench in DECKS})
+
+
+@pytest.fixture(scope="module")
+def rx_cubic_run(tmp_path_factory):
+    return run_decks(tmp_path_factory.mktemp("rx_cubic"), {bench: rx_cubic_deck(bench) for bench in RX_DECKS})
 
 
 def copy_run(source, folder, names):
@@ -208,3 +240,62 @@ def test_record_keeps_a_failed_corner(cubic_run, tmp_path):
     assert float(rows[0]["input_p1db_dbm"]) == pytest.approx(closed_form_p1db(), abs=0.15)
     assert rows[1]["input_p1db_dbm"].startswith("failed:") and "timestep too small" in rows[1]["iip3_dbm"]
     assert (tmp_path / "linearity.png").stat().st_size > 0
+
+
+# the front end's decks, read at the switch load
+
+def test_rx_cubic_through_the_decks(rx_cubic_run):
+    result = linearity.Result()
+    linearity.analyse_p1db(rx_cubic_run, result, "rx_p1db")
+    linearity.analyse_im3(rx_cubic_run, result, "rx_im3")
+    figures = linearity.figures(result, linearity.CHAINS["rx"])
+    assert figures["small_signal_gm_ms"] == pytest.approx(cubic_gain_at(-30), rel=1e-4)
+    assert "small_signal_gain_db" not in figures
+    assert result.input_p1db_dbm == pytest.approx(closed_form_p1db(), abs=0.15)
+    assert result.iip3_dbm == pytest.approx(closed_form_iip3(), abs=0.05)
+    assert result.im3_slope == pytest.approx(3, abs=0.02)
+    assert result.pin_dbm[0] == pytest.approx(-30, abs=0.01)
+    assert result.two_tone_dbm == pytest.approx([-50, -45, -40], abs=0.01)
+
+
+def test_rx_post_prints_the_transconductance(rx_cubic_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(rx_cubic_run))
+    assert linearity.main(["post", "rx_p1db"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"input_p1db_dbm", "small_signal_gm_ms"}
+    assert float(printed["small_signal_gm_ms"]) == pytest.approx(cubic_gain_at(-30), rel=1e-4)
+
+
+def test_rx_deck_without_the_load_current_fails(rx_cubic_run, tmp_path):
+    copy_run(rx_cubic_run, tmp_path, ["rx_p1db.raw", "rx_p1db.txt"])
+    (tmp_path / "p1db.raw").write_bytes((tmp_path / "rx_p1db.raw").read_bytes())
+    (tmp_path / "p1db.txt").write_bytes((tmp_path / "rx_p1db.txt").read_bytes())
+    with pytest.raises(ValueError, match=r"v\(rfout\)"):
+        linearity.analyse_p1db(tmp_path, linearity.Result())
+
+
+def test_rx_record_keeps_a_failed_corner(rx_cubic_run, tmp_path):
+    runs = tmp_path / "runs"
+    for bench in RX_DECKS:
+        copy_run(rx_cubic_run, runs / f"{bench}.tt" / "spec" / bench / "tt", [f"{bench}.raw", f"{bench}.txt"])
+        (runs / f"{bench}.tt.rc").write_text("0\n")
+    (runs / "rx_p1db.ss_cold.rc").write_text("0\n")
+    (runs / "rx_im3.ss_cold.rc").write_text("1\n")
+    (runs / "rx_im3.ss_cold.log").write_text("rx_im3 ss_cold: ngspice: timestep too small\n")
+
+    record = tmp_path / "rx_linearity.csv"
+    status = linearity.main(["record", "--chain", "rx", "--runs", str(runs), "--corners", "tt ss_cold",
+                             "--csv", str(record), "--png", str(tmp_path / "rx_linearity.png"),
+                             "--command", "make rx-linearity"])
+    assert status == 1
+    lines = record.read_text().splitlines()
+    assert lines[0] == "# generator: lna/linearity.py" and lines[1] == "# command: make rx-linearity"
+    assert any("switch load" in line for line in lines if line.startswith("#"))
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    assert list(rows[0]) == ["corner", "input_p1db_dbm", "iip3_dbm", "im3_slope", "small_signal_gm_ms", "netlist", "run"]
+    assert float(rows[0]["small_signal_gm_ms"]) == pytest.approx(cubic_gain_at(-30), rel=1e-3)
+    assert float(rows[0]["iip3_dbm"]) == pytest.approx(closed_form_iip3(), abs=0.05)
+    assert rows[0]["run"] == f"{runs / 'rx_p1db.tt'} {runs / 'rx_im3.tt'}"
+    assert rows[1]["input_p1db_dbm"].startswith("failed:") and rows[1]["small_signal_gm_ms"].startswith("failed:")
+    assert "timestep too small" in rows[1]["iip3_dbm"]
+    assert (tmp_path / "rx_linearity.png").stat().st_size > 0

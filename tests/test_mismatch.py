@@ -276,3 +276,90 @@ def test_run_with_failed_samples_fails_on_its_status(tmp_path):
     assert record_post(run, out, "rf", "tt", 4, "gain_db") == 1
     _, rows = read_rows(out)
     assert "exit status 1: rf tt mismatch: 2 of 4 runs failed" in rows[0]["note"]
+
+
+# every sample's well against the usable range of a wellrange run at the same corner;
+# the case log puts it from 44.87 mV (the loop's 20 dB point) to 785.8 mV below VDD
+
+RANGE_LOG = CASES / "wellrange.log"
+
+
+def make_range_run(folder, corner="sf_cold", text=None):
+    log = folder / "spec" / "wellrange" / corner / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(RANGE_LOG.read_text() if text is None else text)
+    return folder
+
+
+def make_well_run(folder, wells, corner="sf_cold"):
+    run = make_run(folder, [float(n) for n in range(1, len(wells) + 1)], point=corner)
+    for n, well in enumerate(wells, 1):
+        log = run / "spec" / "dcout" / f"{corner}_sample_{n}" / "run.log"
+        log.write_text(log.read_text() + f"nw_below_vdd_mv = {well}\n")
+    return run
+
+
+def record_range(run, out, samples, range_run, corner="sf_cold"):
+    return mismatch.main([str(run), "--out", str(out), "--corner", corner, "--samples", str(samples),
+                          "--case", f"dcout_{corner}", "--figures", "vout_off_mv", "nw_below_vdd_mv", "replica_mv",
+                          "--range", str(range_run), "--date", "2000-01-02"])
+
+
+def well_row(out):
+    _, rows = read_rows(out)
+    return next(row for row in rows if row["figure"] == "nw_below_vdd_mv")
+
+
+@pytest.mark.parametrize("wells, outside", [([60.0, 44.0, 120.0, 800.0], "2, 4"), ([800.0, 120.0, 44.0, 60.0], "1, 3")],
+                         ids=["forward", "reversed"])
+def test_samples_outside_the_well_range(tmp_path, capsys, wells, outside):
+    run = make_well_run(tmp_path / "run", wells)
+    out = tmp_path / "mismatch.csv"
+    assert record_range(run, out, 4, make_range_run(tmp_path / "range")) == 1
+    assert f"2 of 4 samples outside the usable well range (samples {outside})" in capsys.readouterr().err
+
+    # the rows still hold the spread, and the note names each sample outside with its figures
+    row = well_row(out)
+    assert (float(row["min"]), float(row["max"])) == (44.0, 800.0)
+    assert "usable range 44.87 to 785.8 mV below VDD" in row["note"]
+    assert "2 of 4 samples outside" in row["note"]
+    first = outside.split(", ")[0]
+    assert f"sample {first}: vout_off_mv {first}, nw_below_vdd_mv " in row["note"]
+
+
+def test_samples_inside_the_well_range(tmp_path):
+    # 50 mV is inside only with the range read in mV: in volts every sample would lie past the deep end
+    run = make_well_run(tmp_path / "run", [120.0, 50.0, 700.0])
+    out = tmp_path / "mismatch.csv"
+    assert record_range(run, out, 3, make_range_run(tmp_path / "range")) == 0
+    note = well_row(out)["note"]
+    assert "0 of 3 samples outside" in note
+    assert "sample 2: vout_off_mv 2, nw_below_vdd_mv 50, replica_mv -1" in note
+    assert note.index("sample 2:") < note.index("sample 3:") and "sample 1:" not in note
+
+
+def test_well_range_run_missing_or_garbled_fails(tmp_path):
+    run = make_well_run(tmp_path / "run", [120.0, 50.0, 700.0])
+    out = tmp_path / "mismatch.csv"
+
+    assert record_range(run, out, 3, tmp_path / "nothing") == 1
+    assert "wellrange/sf_cold/run.log does not exist" in well_row(out)["note"]
+
+    # the sweep never reached the deep end, so the range has one end only
+    text = re.sub(r"(?m)^deep_fwd_v = .*\n", "", RANGE_LOG.read_text())
+    assert record_range(run, out, 3, make_range_run(tmp_path / "shallow", text=text)) == 1
+    row = well_row(out)
+    assert row["note"].startswith("failed") and "deep_fwd_v is not printed" in row["note"] and row["sigma"] == ""
+
+    # a range at another corner is not this corner's
+    assert record_range(run, out, 3, make_range_run(tmp_path / "other", corner="fs_hot")) == 1
+    assert "failed" in well_row(out)["note"]
+
+
+def test_well_figure_must_be_recorded(tmp_path):
+    run = make_well_run(tmp_path / "run", [120.0, 50.0, 700.0])
+    out = tmp_path / "mismatch.csv"
+    status = mismatch.main([str(run), "--out", str(out), "--corner", "sf_cold", "--samples", "3", "--case", "dcout_sf_cold",
+                            "--figures", "vout_off_mv", "--range", str(make_range_run(tmp_path / "range"))])
+    _, rows = read_rows(out)
+    assert status == 1 and "nw_below_vdd_mv is not among the recorded figures" in rows[0]["note"]
