@@ -39,9 +39,12 @@ xtp2 tp2 ref vlone nw sg13_lv_pmos w=1.84u l=0.302u ng=2
 
 * lone unit of the transconductor at its bias point (gate at REF, well at NW), with its drain held at
 * VDD/2, for its admittances and drain noise at 2.44 GHz; the drain current is read on 1 ohm
+* the unit's two devices are placed here as in lna_unit, because the model bench's netlist holds the
+* extracted core and no lna_unit subcircuit
 vgu gu ref dc 0 ac 0
 vdu du 0 dc {vdd/2} ac 0
-xgu gu du nw vlone 0 lna_unit
+xgun du gu 0 0 sg13_lv_nmos w=0.72u l=0.3u ng=1
+xgup du gu vlone nw sg13_lv_pmos w=1.84u l=0.3u ng=2
 hu qu 0 vdu 1
 
 * lone copies of the error amplifier's pair and mirror devices at half the 1 uA tail
