@@ -278,7 +278,7 @@ The least real part of the input impedance falls steadily with frequency and is 
 
 The coupling cap is 1.2 pF and not the 2 pF first planned: with 2 pF the chain's noise figure was 7.07 dB at ss_cold, and no unit count met both the noise figure and the transconductance there, because each unit loads the capacitive RFOUT (`doc/notes/rx-noise-figure.md`). The unit count comes from `lna/budget.py` (`make budget`, transconductor at each corner from the array bench's unit figures): 14 units give 2.63 mS at ss_cold, 5 % over the limit, and a fifteenth would put the transconductor at 450 uW at tt. The same budget puts GOUT's DC sigma at 65.6 mV at tt: 53.9 mV from the LNA's replica (common with RFOUT), 35.3 mV from the transconductor's own units, 12.0 mV from the two dividers' ratios and 1.9 mV from the error amplifier. The planted fault `gm_bulk_on_vddg` puts the transconductor's bulks on VDDG, and row gout_dc_error catches it.
 
-Records outside CI, on the extracted core with the transconductor as a schematic. With the loop open and NW held at its tt idle of 0.392 V below VDD (`make rx-loopoff`, `doc/rx_loopoff.csv`), GOUT sits 266 mV above VDD/2 at ss_cold, 58 mV at ff_hot, 447 mV at sf_cold and 401 mV below it at fs_hot, and the loop brings each within 2.2 mV, beside RFOUT, which moves the same way. Over 100 fixed-seed samples of the rx_dc bench (`make rx-mismatch`, `doc/rx_mismatch.csv`), GOUT has a sigma of 63.2 mV at tt, 67.0 mV at sf_cold and 54.6 mV at fs_hot against the 100 mV of gout_sigma, GOUT less RFOUT 61.5, 66.2 and 52.8 mV, and NW spreads 50 to 141 mV below VDD at sf_cold and 551 to 601 mV at fs_hot, inside the well range. At the nine crossings of `runs/crossings.toml` (`make rx-crossings`, `doc/rx_crossings.rst`), 51 of the 54 figures of the rx_rf, rx_noise and rx_dc benches hold. The chain's noise figure misses its 7 dB at three of them: 8.13 dB at ss, 1.14 V and 85 C, where the LNA alone already reads 6.74 dB, 7.38 dB at sf, 1.14 V and 85 C, and 7.08 dB at ss transistors with bcs passives. These are listed misses of the record. The chain's input 1 dB compression point and IIP3, read from the load current at tt, ss_cold and ff_hot, are recorded by `make rx-linearity` in `doc/rx_linearity.csv`.
+Records outside CI, on the extracted core with the transconductor as a schematic. With the loop open and NW held at its tt idle of 0.392 V below VDD (`make rx-loopoff`, `doc/rx_loopoff.csv`), GOUT sits 266 mV above VDD/2 at ss_cold, 58 mV at ff_hot, 447 mV at sf_cold and 401 mV below it at fs_hot, and the loop brings each within 2.2 mV, beside RFOUT, which moves the same way. Over 100 fixed-seed samples of the rx_dc bench (`make rx-mismatch`, `doc/rx_mismatch.csv`), GOUT has a sigma of 63.2 mV at tt, 67.0 mV at sf_cold and 54.6 mV at fs_hot against the 100 mV of gout_sigma, GOUT less RFOUT 61.5, 66.2 and 52.8 mV, and NW spreads 50 to 141 mV below VDD at sf_cold and 551 to 601 mV at fs_hot, inside the well range. At the nine crossings of `runs/crossings.toml` (`make rx-crossings`, `doc/rx_crossings.rst`), 51 of the 54 figures of the rx_rf, rx_noise and rx_dc benches hold. The chain's noise figure misses its 7 dB at three of them: 8.13 dB at ss, 1.14 V and 85 C, where the LNA alone already reads 6.74 dB, 7.38 dB at sf, 1.14 V and 85 C, and 7.08 dB at ss transistors with bcs passives. These are listed misses of the record. The chain's input 1 dB compression point and IIP3 are read from the load current at tt, ss_cold and ff_hot by `make rx-linearity`. The record in `doc/rx_linearity.csv` comes from the first form of its decks (tone levels from -40 dBm), runs of 2026-12-24: an input P1dB of -19.2 dBm at tt, -22.9 dBm at ss_cold and -15.9 dBm at ff_hot, and an IIP3 of -3.3 dBm at tt and -6.2 dBm at ff_hot, while the two-tone run at ss_cold failed and is kept as a failed row. The decks were then changed (levels from -36 dBm, a finer fixed step), and the record was not renewed with them, because one compression run of the changed deck at tt took over 90 minutes and had not finished when this record was last written. The record is therefore not a figure of the decks as they stand.
 
 ### Layout and area
 
@@ -332,7 +332,7 @@ These targets, apart from test, run outside CI. Each record in doc/ names its ge
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies five planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt) in the sequencer, EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench), and the transconductor's PMOS bulks on VDDG in place of NW (gout_dc_error). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records. A whole `.ci/run` from a fresh clone took 56 minutes on 8 cores on 2026-12-23 while the wake-up cases ran beside it; the ten runs of the transistor-level logic (wakeup and sleep at five corners, 11 to 20 minutes each) and the sleep_current_tt fault set that time, over the 15 minutes aimed at.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies five planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt) in the sequencer, EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench), and the transconductor's PMOS bulks on VDDG in place of NW (gout_dc_error). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records. A whole `.ci/run` from a fresh clone took 64 minutes on 8 cores on 2026-12-24 (exit 0, SIGNOFF PASS lna_core, SIGNOFF OPEN nerveless_lna with dc_sigma alone open, five faults of five caught) while a linearity run of the front end ran beside it; the ten runs of the transistor-level logic (wakeup and sleep at five corners, 11 to 20 minutes each) and the sleep_current_tt fault set that time, over the 15 minutes aimed at. The front end's benches add under a minute a corner.
 
 ## Measurement code and packages
 
