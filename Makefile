@@ -5,20 +5,19 @@ export MPLBACKEND := Agg
 
 CONFIG := signoff/nerveless_lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := tran rf noise power dcout loop startup sleep wake wakeup logic flow rx_rf rx_noise rx_dc rx_loop rx_startup rx_sleep rx_wake
+TT_BENCHES := wakeup tran rf noise power dcout loop startup sleep wake logic flow rx_rf rx_noise rx_dc rx_loop rx_startup rx_sleep rx_wake
 
 # a python with the klayout module: the venv's, else set LAYOUT_PYTHON (for example to $$PYTHON_EXE)
 LAYOUT_PYTHON ?= $(PYTHON)
 
 .PHONY: sim budget plots split layout test pytest signoff venv clean
 
-# every bench runs on the extracted core, and the target fails afterwards if any row was missed
+# every bench in one call on the extracted core, SIM_JOBS simulations at a time; signoff exits
+# non-zero if any row was missed
+SIM_JOBS ?= $(shell nproc)
+
 sim: $(VENV)/ok layout gates
-	@status=0; \
-	for bench in $(TT_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
-	done; \
-	exit $$status
+	signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(SIM_JOBS)
 
 # the lna's error budget at tt, then the transconductor's at every corner, with the lna's gain into it
 # read from the rx_rf bench at the same corner; runs in build/budget/BENCH.CORNER
@@ -56,17 +55,32 @@ layout: $(VENV)/ok
 		{ echo "make layout: $(LAYOUT_PYTHON) has no klayout module; set LAYOUT_PYTHON"; exit 1; }
 	$(LAYOUT_PYTHON) layout/core.py build/gds/lna_core.gds
 
-test: pytest layout gates signoff
+# pytest beside the builds, each target's output printed whole, then the sign-off
+test:
+	$(MAKE) -j 3 --output-sync=target pytest layout gates
+	$(MAKE) signoff
 
 pytest: $(VENV)/ok
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR
-signoff: $(VENV)/ok
-	@status=0; \
+# the configurations side by side, each into its own build/signoff/NAME/, their logs printed once
+# all have ended; signoff exits 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR
+SIGNOFF_LOGS := build/signoff-logs
+
+signoff: $(VENV)/ok layout gates
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
 	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		log=$(SIGNOFF_LOGS)/$$(basename $$config .toml); \
+		{ start=$$(date +%s); signoff run $$config > $$log.log 2>&1; echo $$? > $$log.rc; \
+			echo $$(( $$(date +%s) - start )) > $$log.seconds; } & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		log=$(SIGNOFF_LOGS)/$$(basename $$config .toml); \
+		echo "== signoff run $$config ($$(cat $$log.seconds 2>/dev/null || echo '?') s)"; \
+		cat $$log.log; \
+		[ "$$(cat $$log.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
@@ -83,22 +97,23 @@ clean:
 	rm -rf build spec
 
 CROSSINGS := runs/crossings.toml
-CROSSING_BENCHES := rf noise dcout loop startup sleep wake
+CROSSING_BENCHES := wakeup rf noise dcout loop startup sleep wake
 CROSSING_CORNERS := ss_hot_low ff_cold_high ff_hot_low ss_bcs ff_wcs sf_cold_high sf_hot_low fs_cold_low fs_cold_high
 CROSSING_RUNS := build/crossings
 CROSSING_DOC := doc/crossings.rst
+CROSSING_JOBS ?= $(shell nproc)
 
-# one run for each bench and corner, each in a folder of its own; mismatch rows are left
-# to `make mismatch`, and the record is written before a crashed or empty run fails the target
-crossings: $(VENV)/ok layout
+# one run for each bench and corner, each in a folder of its own, CROSSING_JOBS at a time with the
+# wakeup runs first; mismatch rows are left to `make mismatch`, and the record is written before a
+# crashed or empty run fails the target
+crossings: $(VENV)/ok layout gates
 	@rm -rf $(CROSSING_RUNS); mkdir -p $(CROSSING_RUNS); \
 	for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do \
 			run=$(CROSSING_RUNS)/$$bench.$$corner; \
-			{ signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 --out $$run; \
-				echo $$? > $$run.rc; } 2>&1 | tee $$run.log; \
+			echo "{ signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j 1 --out $$run; echo \$$? > $$run.rc; } > $$run.log 2>&1"; \
 		done; \
-	done; \
+	done | xargs -d '\n' -P $(CROSSING_JOBS) -I{} sh -c '{}'; \
 	$(PYTHON) -m lna.crossings $(CROSSINGS) --runs $(CROSSING_RUNS) --out $(CROSSING_DOC) \
 		--benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 
@@ -365,12 +380,15 @@ WAKEUP_CASE_JOBS := 7
 
 .PHONY: wakeup-cases
 
+# the pairs that a call runs again; the record always covers every pair
+WAKEUP_CASE_ONLY ?= $(WAKEUP_CASE_RUNS)
+
 # every case in a folder of its own, WAKEUP_CASE_JOBS at a time; the record is written before a
 # crashed or empty run fails the target
 wakeup-cases: $(VENV)/ok layout gates
-	@rm -rf $(WAKEUP_RUNS); mkdir -p $(WAKEUP_RUNS); \
-	for pair in $(WAKEUP_CASE_RUNS); do \
-		bench=$${pair%%:*}; corner=$${pair##*:}; run=$(WAKEUP_RUNS)/$$bench.$$corner; \
+	@mkdir -p $(WAKEUP_RUNS); \
+	for pair in $(WAKEUP_CASE_ONLY); do \
+		bench=$${pair%%:*}; corner=$${pair##*:}; run=$(WAKEUP_RUNS)/$$bench.$$corner; rm -rf $$run $$run.rc $$run.log; \
 		echo "{ signoff sim $(WAKEUP_CASES) $$bench --corner $$corner --samples 0 -j 1 --out $$run; echo \$$? > $$run.rc; } > $$run.log 2>&1"; \
 	done | xargs -P $(WAKEUP_CASE_JOBS) -I{} sh -c '{}'; \
 	$(PYTHON) -m lna.crossings $(WAKEUP_CASES) --runs $(WAKEUP_RUNS) --out $(WAKEUP_DOC) --title "Wake-up cases" \
@@ -480,16 +498,48 @@ rx-mismatch: $(VENV)/ok
 
 RX_LINEARITY_RUNS := build/rx-linearity
 RX_LINEARITY_CORNERS := tt ss_cold ff_hot
+RX_LINEARITY_JOBS ?= 6
 
-# the chain's compression point and IIP3 at the switch load, one timed run for each bench and corner;
-# the record and its plot are written before a failed run fails the target
+# the chain's compression point and IIP3 at the switch load, one timed run for each bench and corner,
+# RX_LINEARITY_JOBS at a time, the compression runs first (50 and 20 minutes a corner on one core);
+# the record and its plot are written
+# before a failed run fails the target
 rx-linearity: $(VENV)/ok
 	$(rx_gds)
 	@mkdir -p $(RX_LINEARITY_RUNS); \
 	for bench in rx_p1db rx_im3; do \
 		for corner in $(RX_LINEARITY_CORNERS); do \
-			$(call rx_sim,$(RX),$(RX_LINEARITY_RUNS),$$bench.$$corner,$$bench --corner $$corner --samples 0); \
+			echo '$(call rx_sim,$(RX),$(RX_LINEARITY_RUNS),'$$bench.$$corner','$$bench' --corner '$$corner' --samples 0)'; \
 		done; \
-	done; \
+	done | xargs -d '\n' -P $(RX_LINEARITY_JOBS) -I{} sh -c '{}'; \
 	$(PYTHON) -m lna.linearity record --chain rx --runs $(RX_LINEARITY_RUNS) --corners "$(RX_LINEARITY_CORNERS)" \
 		--csv doc/rx_linearity.csv --png doc/rx_linearity.png --command "make rx-linearity"
+
+TOLERANCE := runs/tolerance.toml
+TOLERANCE_RUNS := build/tolerance
+TOLERANCE_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: tolerance
+
+# the wakeup bench at reltol 1e-3 as it stands and at the 1e-4 of every other bench, at every corner,
+# all ten side by side, each timed in its folder's .seconds; a failed run fails the target at the end
+tolerance: $(VENV)/ok layout gates
+	@mkdir -p $(TOLERANCE_RUNS); \
+	grep -q '^\.options reltol=1e-3$$' benches/wakeup.sp || { echo "benches/wakeup.sp has no reltol line"; exit 1; }; \
+	grep -v '^\.options reltol=1e-3$$' benches/wakeup.sp > $(TOLERANCE_RUNS)/wakeup_tight.sp; \
+	for corner in $(TOLERANCE_CORNERS); do \
+		for bench in wakeup wakeup_tight; do \
+			echo '$(call rx_sim,$(TOLERANCE),$(TOLERANCE_RUNS),'$$bench.$$corner','$$bench' --corner '$$corner' --samples 0)'; \
+		done; \
+	done | xargs -d '\n' -P $(TOLERANCE_JOBS) -I{} sh -c '{}'; \
+	status=0; \
+	for corner in $(TOLERANCE_CORNERS); do \
+		for bench in wakeup wakeup_tight; do \
+			[ "$$(cat $(TOLERANCE_RUNS)/$$bench.$$corner.rc)" = 0 ] || status=1; \
+			grep -h "^wakeup[a-z_]* $$corner:" $(TOLERANCE_RUNS)/$$bench.$$corner.log; \
+		done; \
+	done; \
+	exit $$status
+
+TOLERANCE_JOBS ?= 8
+

@@ -1,5 +1,5 @@
 """Datasheet curves of nerveless_lna at the five corners, written to doc/rf_corners.png, and the
-wake-up timing diagram, written to doc/wakeup.png.
+wake-up timing diagram of nerveless_rx with lna_wake, written to doc/wakeup.png.
 
 Gain and S11 come from the rf raw files of the last `signoff run signoff/nerveless_lna.toml`,
 the noise figure from the noise_sweep runs of `make curves`, and the timing diagram from the
@@ -24,9 +24,19 @@ RF_RUNS = Path("build/signoff/nerveless_lna/spec/rf")
 NOISE_RUNS = Path("build/curves")
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 NETLIST = "extracted core, schematic match, coupling and divider"
+RX_NETLIST = "extracted core, schematic match, coupling, divider, gm_coupling and gm_array"
 WAKEUP_RAW = Path("build/signoff/nerveless_lna/spec/wakeup/tt/wakeup.raw")
-WAKEUP_TRACES = [("v(en)", "EN"), ("v(bias_en)", "BIAS_EN"), ("v(fast_en)", "FAST_EN"), ("v(ready)", "READY"),
-                 ("v(rfout)", "RFOUT"), ("v(xdut.nw)", "NW")]
+
+# panels of the timing diagram, each with its traces and its relative height
+WAKEUP_PANELS = [
+    ("EN", [("v(en)", "EN")], 1),
+    ("BIAS_EN", [("v(bias_en)", "BIAS_EN")], 1),
+    ("FAST_EN", [("v(fast_en)", "FAST_EN")], 1),
+    ("READY", [("v(ready)", "READY")], 1),
+    ("RFOUT, GOUT", [("v(xdut.rfout)", "RFOUT"), ("v(xdut.xgm.gout)", "GOUT")], 2),
+    ("NW", [("v(xdut.nw)", "NW")], 2),
+]
+WAKEUP_TRACES = [name for _, traces, _ in WAKEUP_PANELS for name, _ in traces]
 
 
 def rf_curves(folder):
@@ -73,11 +83,11 @@ def rising(time, trace, level):
 
 def wakeup_traces(path):
     """Time in us from EN's rise at half its swing, and {vector: volts} of the diagram's traces."""
-    plot = find_plot(read_raw(path), ["time", *(name for name, _ in WAKEUP_TRACES)])
+    plot = find_plot(read_raw(path), ["time", *WAKEUP_TRACES])
     if "complex" in plot.flags:
         raise ValueError(f"{path}: {plot.name} is not a transient")
     time = plot.vectors["time"]
-    traces = {name: plot.vectors[name] for name, _ in WAKEUP_TRACES}
+    traces = {name: plot.vectors[name] for name in WAKEUP_TRACES}
     if not all(np.all(np.isfinite(trace)) for trace in (time, *traces.values())):
         raise ValueError(f"{path}: a vector holds a value that is not finite")
 
@@ -119,16 +129,19 @@ def draw_corners(curves, out):
 
 
 def draw_wakeup(time, traces, out):
-    figure, axes = plt.subplots(len(WAKEUP_TRACES), 1, figsize=(6, 6.5), sharex=True,
-                                gridspec_kw={"height_ratios": [1, 1, 1, 1, 2, 2]})
-    for panel, (name, label) in zip(axes, WAKEUP_TRACES):
-        panel.plot(time, traces[name], color="k", linewidth=0.8)
-        panel.set_ylabel(f"{label} (V)", fontsize=8)
+    figure, axes = plt.subplots(len(WAKEUP_PANELS), 1, figsize=(6, 7), sharex=True,
+                                gridspec_kw={"height_ratios": [height for *_, height in WAKEUP_PANELS]})
+    for panel, (title, panel_traces, _) in zip(axes, WAKEUP_PANELS):
+        for (name, label), color in zip(panel_traces, ("k", "tab:blue")):
+            panel.plot(time, traces[name], color=color, linewidth=0.8, label=label)
+        if len(panel_traces) > 1:
+            panel.legend(fontsize=7, loc="best")
+        panel.set_ylabel(f"{title} (V)", fontsize=8)
         panel.tick_params(labelsize=7)
         panel.grid(True, color="0.85")
 
     axes[-1].set_xlabel("time from EN (us)")
-    axes[0].set_title(f"nerveless_lna with lna_wake, wakeup bench of signoff run at tt\n{NETLIST}, "
+    axes[0].set_title(f"nerveless_rx with lna_wake, wakeup bench of signoff run at tt\n{RX_NETLIST},\n"
                       "lna_wake as its routed gate netlist", fontsize=8)
     axes[0].set_xlim(time[0], time[-1])
     figure.align_ylabels(axes)

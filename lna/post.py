@@ -37,6 +37,9 @@ rx_rf     rx_rf.raw (AC)         frequency, v(rfin), v(xdut.rfout),      rx_gm_m
 rx_noise  rx_noise.raw (noise)   frequency, onoise_spectrum,             nf_db,
                                  onoise_n.* (poly resistors)             poly_noise_pct
           rx_noise.raw (AC)      frequency, v(iload), v(emf)
+wakeup    wakeup_tone.raw        time, v(xdut.rfout), i(vload), v(emf)   gain_db,
+          (tran)                                                         rx_gm_ms
+          tran.txt               t_start, t_stop, f0
 ========  =====================  ======================================  ==============
 
 Gain and noise figure are taken at 2.44 GHz and S11 over 2.400 to 2.4835 GHz.
@@ -58,7 +61,9 @@ v(iload) by a 1 ohm current-controlled source. The deck also writes the output
 noise density of chosen poly resistors (the onoise_n.* vectors), and
 poly_noise_pct is their share of the output noise at 2.44 GHz. A run that
 writes none of them, or in which all read zero, fails, because that is how a
-broken noise analysis (under KLU, for one) shows.
+broken noise analysis (under KLU, for one) shows. In wakeup, gain_db is the
+tone's gain from half the EMF to RFOUT and rx_gm_ms the fitted load current
+over half the EMF, both with the drift term of the tran fit.
 """
 
 import math
@@ -124,6 +129,22 @@ def bench_tran(folder: Path) -> dict:
     if emf == 0:
         raise ValueError("no tone in v(emf)")
     return {"gain_db": rf.tone_gain_db(time, plot.vectors["v(rfout)"], *window, emf / 2, drift=True)}
+
+
+def bench_wakeup(folder: Path) -> dict:
+    settings = read_settings(folder / "tran.txt", ["t_start", "t_stop", "f0"])
+    plot = find_plot(read_raw(folder / "wakeup_tone.raw"), ["time", "v(xdut.rfout)", "i(vload)", "v(emf)"])
+    time = rf.axis(plot.vectors["time"], "time")
+    window = (settings["t_start"], settings["t_stop"], settings["f0"])
+
+    emf = rf.tone_amplitude(time, plot.vectors["v(emf)"], *window, drift=True)
+    if emf == 0:
+        raise ValueError("no tone in v(emf)")
+    load = rf.tone_amplitude(time, plot.vectors["i(vload)"], *window, drift=True)
+    if load == 0:
+        raise ValueError("no tone in the load current")
+    return {"gain_db": rf.tone_gain_db(time, plot.vectors["v(xdut.rfout)"], *window, emf / 2, drift=True),
+            "rx_gm_ms": 1e3 * load / (emf / 2)}
 
 
 def bench_rx_rf(folder: Path) -> dict:
@@ -207,7 +228,7 @@ def read_settings(path: Path, names) -> dict:
     return settings
 
 
-BENCHES = {"rf": bench_rf, "noise": bench_noise, "tran": bench_tran,
+BENCHES = {"rf": bench_rf, "noise": bench_noise, "tran": bench_tran, "wakeup": bench_wakeup,
            "rx_rf": bench_rx_rf, "rx_noise": bench_rx_noise}
 
 

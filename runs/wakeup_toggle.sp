@@ -1,13 +1,19 @@
 * wakeup_toggle: EN dropped in CHARGE and again in SETTLE, then left high; the routed sequencer must restart from CHARGE each time
 
-.include cells/nerveless_lna.sp
+.include cells/nerveless_rx.sp
 .include build/gates/lna_wake.sp
 
-xdut rfin rfout vdd 0 ibias bias_en fast_en nerveless_lna
+xdut rfin out vdd vddg 0 ibias bias_en fast_en nerveless_rx
 xlogic clk rst_n en bias_en fast_en ready dvdd 0 lna_wake
 
 * supplies as in the wakeup bench
-vvdd vdd 0 pwl(0 0 1u {vdd})
+vsupply supply 0 pwl(0 0 1u {vdd})
+rvdd supply vdd_wire 0.5
+lvdd vdd_wire vdd 1n
+cvdd vdd 0 10p
+rvddg supply vddg_wire 0.5
+lvddg vddg_wire vddg 1n
+cvddg vddg 0 10p
 vdvdd dvdd_source 0 pwl(0 0 1u {dvdd})
 rdvdd dvdd_source dvdd_wire 0.5
 ldvdd dvdd_wire dvdd 1n
@@ -37,19 +43,19 @@ xwready ready 0 cparasitic c=5f
 bemf emf 0 v = 6.325m*sin(2*pi*ftone*(time - ttone))*(time > ttone)*(time < ttone + ncycles/ftone)
 rport emf rfin 50
 
-* mixer input load
-xcl rfout 0 cap_cmim w=8.1u l=8.1u
-xcs rfout nm cap_cmim w=36.5u l=36.5u
-xrl nm 0 0 rppd w=1u l=7.5u
+* switch load
+xcl out 0 cap_cmim w=5.75u l=5.75u
+xrl out nl 0 rppd w=5u l=1.65u
+vload nl 0 0
 
 * step marks while the burst runs
 vmark mark 0 pulse(0 1 {ttone} 1p 1p {0.5/(16*ftone)} {1/(16*ftone)} {16*ncycles})
 rmark mark 0 1k
 
 .control
-save v(rfout) v(emf) v(en) v(ready) v(bias_en) v(fast_en)
+save xdut.rfout xdut.xgm.gout v(emf) i(vload) v(en) v(ready) v(bias_en) v(fast_en)
 tran 10n 17.7u 0 1n
-write tran.raw v(rfout) v(emf)
+write wakeup_tone.raw xdut.rfout i(vload) v(emf)
 
 * the times below are absolute and follow ten, ten2, ten3 and ttone above
 let t_fit = 7.7u + 6u + 10/2.44e9
@@ -73,13 +79,18 @@ let sleep1_ns = (t_bias_off1 - t_drop1)*1e9
 let sleep2_ns = (t_bias_off2 - t_drop2)*1e9
 let ready_before_mv = ready_early*1e3
 
-* RFOUT within 5 mV for good, the burst left out
-meas tran final_v avg v(rfout) from=16.7u to=17.7u
+* RFOUT and GOUT within 5 mV for good, the burst left out
+meas tran rfout_final avg xdut.rfout from=16.7u to=17.7u
+meas tran gout_final avg xdut.xgm.gout from=16.7u to=17.7u
 let burst = (time gt 13.7u) & (time lt 13.7u + 40/2.44e9 + 100n)
-let err = abs(v(rfout) - final_v)*(1 - burst)
-meas tran settle_s when err=5m cross=last
-let settle_us = (settle_s - t_en3)*1e6
+let rfout_err = abs(v(xdut.rfout) - rfout_final)*(1 - burst)
+let gout_err = abs(v(xdut.xgm.gout) - gout_final)*(1 - burst)
+meas tran rfout_settle_s when rfout_err=5m cross=last
+meas tran gout_settle_s when gout_err=5m cross=last
+let rfout_settle_us = (rfout_settle_s - t_en3)*1e6
+let gout_settle_us = (gout_settle_s - t_en3)*1e6
+let settle_us = max(rfout_settle_us, gout_settle_us)
 let ready_margin_us = ready_us - settle_us
-print ready_us settle_us ready_margin_us sleep1_ns sleep2_ns ready_before_mv
+print ready_us settle_us rfout_settle_us gout_settle_us ready_margin_us sleep1_ns sleep2_ns ready_before_mv
 .endc
 .end

@@ -185,15 +185,16 @@ def test_power_down_from_the_cases(inputs):
 
     # known answer: every corner, the rows that judge it and their limits
     after = "Sleep current and wake-up"
-    assert table_cells(text, "   * - tt", after) == ["10.0", "1,010", "1.50", "0.600", "15.0", "5, 1"]
-    assert table_cells(text, "   * - ss_cold", after) == ["1.00", "1,001", "1.60", "0.550", "11.0", "5, 1"]
-    assert table_cells(text, "   * - ff_hot", after) == ["400", "1,400", "1.40", "0.580", "17.0", "5, 1"]
-    assert table_cells(text, "   * - sf_cold", after) == ["3.00", "1,003", "2.20", "0.570", "13.0", "5, 1"]
-    assert table_cells(text, "   * - fs_hot", after) == ["**1,200 missed**", "2,200", "1.70", "0.650", "16.0", "5, 1"]
+    assert table_cells(text, "   * - tt", after) == ["10.0", "1,010", "1.50", "0.600", "15.0", "1"]
+    assert table_cells(text, "   * - ss_cold", after) == ["1.00", "1,001", "1.60", "0.550", "11.0", "1"]
+    assert table_cells(text, "   * - ff_hot", after) == ["400", "1,400", "1.40", "0.580", "17.0", "1"]
+    assert table_cells(text, "   * - sf_cold", after) == ["3.00", "1,003", "2.20", "0.570", "13.0", "1"]
+    assert table_cells(text, "   * - fs_hot", after) == ["**1,200 missed**", "2,200", "1.70", "0.650", "16.0", "1"]
     assert table_cells(text, "   * - Limit", after) == ["at most 100 at tt, at most 1000", "-", "at most 5",
                                                        "at most 2.5", "at least 8", ""]
-    assert "The sleep figures (source 5) and the wake-up figures (source 1) are from ``signoff run " \
+    assert "The sleep and wake-up figures (source 1) are from ``signoff run " \
            f"signoff/nerveless_lna.toml`` in {inputs / 'run'}" in text
+    assert table_cells(text, "(``sleep_current``)")[-1] == "1"
     assert "at tt it adds 1,000 nA to the sleep current" in text
     assert "REF and G settle within 5.00 mV of VSS and NW and RFOUT within 0.300 mV of VDD" in text
 
@@ -243,18 +244,31 @@ def test_sequencer_from_the_cases(inputs):
     assert f"drawn from ``{inputs / 'run' / 'spec' / 'wakeup' / 'tt' / 'wakeup.raw'}``" in text
     assert text.index("Sequencer interface") < text.index("Wake-up sequencer\n") < text.index("Input power rating")
 
-    # ready rows, settling from the logs, and a missed margin
+    # ready rows, both outputs' settling from the logs, and a missed margin
     after = "Wake-up with the sequencer"
-    assert table_cells(text, "   * - tt", after) == ["4.10", "1.50", "2.60", "15.0", "5"]
-    assert table_cells(text, "   * - fs_hot", after) == ["4.10", "4.30", "**-0.200 missed**", "16.0", "5"]
-    assert table_cells(text, "   * - Limit", after) == ["at most 5", "-", "at least 0", "at least 8", ""]
-    assert "READY rises before RFOUT has settled at fs_hot." in text
+    assert "runs the routed lna_wake with nerveless_rx, the whole front end, at every corner" in text
+    assert table_cells(text, "   * - tt", after) == ["4.10", "1.50", "1.20", "2.60", "15.0", "5"]
+    assert table_cells(text, "   * - fs_hot", after) == ["4.10", "3.00", "4.30", "**-0.200 missed**", "16.0", "5"]
+    assert table_cells(text, "   * - Row", after) == ["``ready_time``", "wakeup bench log (``rfout_settle_us``)",
+                                                     "wakeup bench log (``gout_settle_us``)", "``ready_margin``",
+                                                     "``wakeup_function``", ""]
+    assert table_cells(text, "   * - Limit", after) == ["at most 5", "-", "-", "at least 0", "at least 8", ""]
+    assert "READY rises before RFOUT and GOUT have both settled at fs_hot. GOUT is the later output at ss_cold " \
+           "and fs_hot." in text
 
-    # logic supply: power is the current times the corner's dvdd
+    # logic supply, all from the wakeup bench: power is the current times the corner's dvdd
     after = "Logic supply"
-    assert table_cells(text, "   * - tt", after) == ["1.2", "40.0", "35.0", "0.0200", "2.50", "0.0240", "3.00", "5"]
-    assert table_cells(text, "   * - ff_hot", after) == ["1.26", "900", "800", "0.500", "3.00", "0.630", "3.78", "5"]
+    assert table_cells(text, "   * - tt", after) == ["1.2", "2.50", "10.0", "35.0", "3.00", "12.0", "42.0", "0.500",
+                                                    "5"]
+    assert table_cells(text, "   * - ff_hot", after) == ["1.26", "3.00", "12.0", "800", "3.78", "15.1", "1,008",
+                                                        "0.400", "5"]
+    assert table_cells(text, "   * - Row", after)[1:4] == [
+        "wakeup bench log (``dvdd_awake_ua``)", "wakeup bench log (``dvdd_asleep_ua``)",
+        "wakeup bench log (``dvdd_stopped_na``)"]
+    assert "BIAS_EN falls 0.400 to 0.700 ns after EN" in text
+    assert "BIAS_EN, FAST_EN and READY stay below 2.00 mV at every corner" in text
     assert "not from the power report of the flow" in text
+    assert "sleep bench" not in text[text.index("Logic supply\n"):text.index("Logic timing and tests")]
 
     # sources of the sequencer's rows
     assert table_cells(text, "   * - 5")[0] == ("extracted core, schematic match, coupling and divider, and lna_wake "
@@ -285,13 +299,25 @@ def test_wakeup_log_without_the_awake_current_fails(inputs, capsys):
     assert "wakeup/ff_hot/run.log: no dvdd_awake_ua" in capsys.readouterr().err
 
 
-def test_sleep_log_without_the_stopped_clock_current_fails(inputs, capsys):
-    log = inputs / "run" / "spec" / "sleep" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("dvdd_stopped_na = 35\n", ""))
+@pytest.mark.parametrize("figure", ["gout_settle_us", "dvdd_stopped_na"])
+def test_wakeup_log_without_a_figure_fails(inputs, capsys, figure):
+    log = inputs / "run" / "spec" / "wakeup" / "tt" / "run.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(figure)))
+    status, out = generate(inputs)
+
+    assert status == 1
+    assert not out.exists()
+    assert f"wakeup/tt/run.log: no {figure}" in capsys.readouterr().err
+
+
+def test_wakeup_settling_other_than_the_later_output_fails(inputs, capsys):
+    log = inputs / "run" / "spec" / "wakeup" / "ss_cold" / "run.log"
+    log.write_text(log.read_text().replace("settle_us = 1.6\n", "settle_us = 1.3\n", 1))
     status, _ = generate(inputs)
 
     assert status == 1
-    assert "sleep/tt/run.log: no dvdd_stopped_na" in capsys.readouterr().err
+    assert "wakeup/ss_cold: settle_us is 1.3, not the later of rfout_settle_us and gout_settle_us (1.6)" \
+        in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("key", ["finish__design__die__area", "finish__design__instance__count__class:fill_cell"])
@@ -534,7 +560,15 @@ def test_wakeup_traces_start_at_the_rise_of_en(tmp_path):
     assert time[0] == pytest.approx(-1.1)
     assert plots.rising(time, traces["v(bias_en)"], 0.6) == pytest.approx(0.15, abs=1e-9)
     assert plots.rising(time, traces["v(ready)"], 0.6) == pytest.approx(4.1, abs=1e-9)
-    assert traces["v(xdut.nw)"][-1] == pytest.approx(1.2 - 0.33 * 1.2)
+
+    # awake just before EN falls, then asleep to the end of the run
+    awake = np.searchsorted(time, 7.9)
+    assert traces["v(xdut.nw)"][awake] == pytest.approx(1.2 - 0.33 * 1.2)
+    assert traces["v(xdut.rfout)"][awake] == pytest.approx(0.6, abs=1e-3)
+    assert traces["v(xdut.xgm.gout)"][awake] == pytest.approx(0.6, abs=0.01)
+    assert time[-1] == pytest.approx(12 - 1.1)
+    assert traces["v(xdut.nw)"][-1] == pytest.approx(1.2)
+    assert traces["v(bias_en)"][-1] == pytest.approx(0)
 
 
 def test_wakeup_diagram_is_a_small_png(tmp_path):
@@ -547,20 +581,22 @@ def test_wakeup_diagram_is_a_small_png(tmp_path):
     assert len(data) < 100_000
 
 
-def test_wakeup_raw_without_the_well_fails(tmp_path, capsys):
-    text = (CASES / "wakeup.cir").read_text().replace(" v(xdut.nw)", "")
-    raw = run_wakeup_deck(tmp_path, text)
-    with pytest.raises(ValueError, match=r"no plot holds .*v\(xdut.nw\)"):
+@pytest.mark.parametrize("node", ["xdut.nw", "xdut.xgm.gout"])
+def test_wakeup_raw_without_a_node_fails(tmp_path, capsys, node):
+    deck = (CASES / "wakeup.cir").read_text()
+    write = next(line for line in deck.splitlines() if line.startswith("write "))
+    raw = run_wakeup_deck(tmp_path, deck.replace(write, write.replace(f" {node}", "")))
+    with pytest.raises(ValueError, match=rf"no plot holds .*v\({node}\)"):
         plots.wakeup_traces(raw)
 
     out = tmp_path / "wakeup.png"
     assert plots.main(["--only", "wakeup", "--wakeup-raw", str(raw), "--wakeup-out", str(out)]) == 1
     assert not out.exists()
-    assert "v(xdut.nw)" in capsys.readouterr().err
+    assert f"v({node})" in capsys.readouterr().err
 
 
 def test_wakeup_raw_where_en_stays_low_fails(tmp_path):
-    text = (CASES / "wakeup.cir").read_text().replace("pwl(0 0 1u 0 1.2u 1.2)", "0")
+    text = (CASES / "wakeup.cir").read_text().replace("pwl(0 0 1u 0 1.2u 1.2 9u 1.2 9.2u 0)", "0")
     with pytest.raises(ValueError, match=r"v\(en\) never switches"):
         plots.wakeup_traces(run_wakeup_deck(tmp_path, text))
 
@@ -603,7 +639,79 @@ def test_front_end_from_the_cases(inputs, tmp_path):
     assert table_cells(text, "   * - VDDG", after)[0] == "supply"
     assert table_cells(text, "   * - tt", after) == ["15.0", "-0.100", "300", "400", "1.50", "3.10", "1"]
     assert table_cells(text, "   * - fs_hot", after) == ["11.0", "-0.500", "304", "404", "1.90", "3.50", "1"]
-    assert text.index("Wake-up sequencer\n") < text.index("Receiver front end\n") < text.index("Input power rating")
+    assert text.index("Wake-up sequencer\n") < text.index("Receiver front end\n") < text.index("Crossing corners\n") \
+        < text.index("Input power rating")
+
+    # the miss of the case's crossing record, with its corner
+    after = "Crossing corners"
+    assert f"The crossing record of the front end (``{inputs / 'doc' / 'rx_crossings.rst'}``) is written by " \
+           "``make rx-crossings``, which runs outside CI. Of its 6 figures, this one misses its limit:" in text
+    assert table_rows(text, after) == [
+        ["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives", "Row", "Figure", "Limit"],
+        ["ss_hot_low", "ss", "1.14", "85", "res wcs, cap wcs, hbt wcs", "``rx_noise_figure``", "7.50 dB", "at most 7"]]
+    assert "have no value in the record" not in text
+
+
+def crossing_record(inputs, old, new):
+    path = inputs / "doc" / "rx_crossings.rst"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_front_end_without_crossing_misses(inputs, tmp_path):
+    root = with_front_end(inputs, tmp_path)
+    crossing_record(inputs, "5 meet their limits, 1 misses its limit", "6 meet their limits, 0 miss their limits")
+    crossing_record(inputs, "- ``rx_noise_figure`` at ss_hot_low: 7.5 dB missed (at most 7).\n", "")
+    status, out = generate(inputs, root)
+    assert status == 0
+
+    text = out.read_text()
+    section = text[text.index("Crossing corners\n"):text.index("Input power rating")]
+    assert "is written by ``make rx-crossings``, which runs outside CI, and holds no miss." in section
+    assert "list-table" not in section
+
+
+def test_front_end_lists_a_crossing_without_a_value(inputs, tmp_path):
+    root = with_front_end(inputs, tmp_path)
+    crossing_record(inputs, "and 0 have no value", "and 1 has no value")
+    crossing_record(inputs, "(at most 7).\n", "(at most 7).\n- ``rx_s11`` at sf_hot_low: no value. Exit status 2.\n")
+    status, out = generate(inputs, root)
+    assert status == 0
+
+    text = out.read_text()
+    assert "These crossings have no value in the record:\n\n- ``rx_s11`` has no value at sf_hot_low. Exit status 2." \
+        in text
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("7.5 dB missed (at most 7).", "7.5 dB too high.", "is neither a miss nor a missing value"),
+    ("7.5 dB missed", "7.5.1 dB missed", "'7.5.1' is not a number"),
+    ("at ss_hot_low: 7.5", "at ss_cold: 7.5", "corner ss_cold is not in the corner table"),
+    ("1 misses its limit", "2 miss their limits", "1 misses and 0 figures without a value are listed, but 2 and 0"),
+    ("Of the 6 figures", "Of the six figures", "no single count of the figures under Results"),
+    ("     - Temperature (C)", "     - Temperature", "the corner table's header is not"),
+    ("``make rx-crossings``, 2026", "``make crossings``, 2026", "written by make crossings, not make rx-crossings"),
+    ("\nCorners\n-------\n", "\nCorner list\n", "no section Corners"),
+])
+def test_garbled_crossing_record_fails(inputs, tmp_path, capsys, old, new, error):
+    root = with_front_end(inputs, tmp_path)
+    crossing_record(inputs, old, new)
+    status, out = generate(inputs, root)
+
+    assert status == 1
+    assert not out.exists()
+    message = capsys.readouterr().err
+    assert "rx_crossings.rst" in message and error in message
+
+
+def test_missing_crossing_record_fails(inputs, tmp_path, capsys):
+    root = with_front_end(inputs, tmp_path)
+    (inputs / "doc" / "rx_crossings.rst").unlink()
+    status, _ = generate(inputs, root)
+
+    assert status == 1
+    assert "rx_crossings.rst: no such record (make rx-crossings writes it)" in capsys.readouterr().err
 
 
 def test_front_end_log_without_a_figure_fails(inputs, tmp_path, capsys):

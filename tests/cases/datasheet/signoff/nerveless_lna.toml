@@ -41,7 +41,7 @@ post = "python3 -m lna.post tran"
 [[bench]]
 name = "wakeup"
 deck = "benches/wakeup.sp"
-post = "python3 -m lna.post tran"
+post = "python3 -m lna.post wakeup"
 
 [[bench]]
 name = "flow"
