@@ -60,7 +60,11 @@ def read_run(runs, bench, corner) -> Run:
         run.failure = "the run left no exit status"
     else:
         if code != 0:
-            run.failure = f"signoff sim exit status {code}: {lines[-1] if lines else 'nothing printed'}"
+            # the bench's own line carries the cause (a post's message or ngspice's); signoff's
+            # closing line only names the run folder
+            own = [line for line in lines if line.startswith(f"{bench} {corner}:")]
+            cause = own[-1] if own else lines[-1] if lines else "nothing printed"
+            run.failure = f"signoff sim exit status {code}: {cause}"
     return run
 
 

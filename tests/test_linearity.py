@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from lna import linearity
+from lna.rfchar import read_run
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {"p1db": ROOT / "runs" / "linearity_p1db.sp", "im3": ROOT / "runs" / "linearity_im3.sp"}
@@ -299,3 +300,15 @@ def test_rx_record_keeps_a_failed_corner(rx_cubic_run, tmp_path):
     assert rows[1]["input_p1db_dbm"].startswith("failed:") and rows[1]["small_signal_gm_ms"].startswith("failed:")
     assert "timestep too small" in rows[1]["iip3_dbm"]
     assert (tmp_path / "rx_linearity.png").stat().st_size > 0
+
+
+def test_failed_run_names_its_bench_line_not_the_closing_line(tmp_path):
+    runs = tmp_path / "runs"
+    (runs / "rx_im3.tt").mkdir(parents=True)
+    (runs / "rx_im3.tt.rc").write_text("1\n")
+    (runs / "rx_im3.tt.log").write_text(
+        "rx_im3 tt: the post of bench rx_im3 exited with 1: lna.linearity rx_im3: IM3 slope 1.88, not 3\n"
+        "Not a sign-off. Schematic of lna_match; runs in build/rx-linearity/rx_im3.tt/spec\n")
+    run = read_run(runs, "rx_im3", "tt")
+    assert run.failure.startswith("signoff sim exit status 1: rx_im3 tt: ")
+    assert "IM3 slope 1.88" in run.failure and "Not a sign-off" not in run.failure
