@@ -29,10 +29,10 @@ cdvdd dvdd 0 10p
 
 * RST_N is low from time zero, because the flops have no defined state at the operating point.
 * each clock edge of the transistor-level logic costs seconds, so the clock runs in two bursts:
-* 143 cycles from two cycles before EN to 0.3 us past READY, and 30 cycles from four cycles
+* 155 cycles from two cycles before EN to 0.3 us past READY, and 30 cycles from four cycles
 * before EN falls; in ON and in SLEEP the registers hold without edges
 .param fclk=32e6 ten=2u trst={ten-0.27u} tedge=0.2n
-.param tclk1={ten-2/fclk} nclk1=143 tsleep=12.1u tclk2={tsleep-4/fclk} nclk2=30
+.param tclk1={ten-2/fclk} nclk1=155 tsleep=12.1u tclk2={tsleep-4/fclk} nclk2=30
 vclk1 clk_wake 0 pulse(0 {dvdd} {tclk1} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} {nclk1})
 vclk2 clk_drive clk_wake pulse(0 {dvdd} {tclk2} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} {nclk2})
 rclk clk_drive clk 300
@@ -111,7 +111,7 @@ let ready_margin_us = ready_us - settle_us
 * logic supply over 8 clock periods in ON, then asleep: 16 periods with the clock running,
 * and 0.5 us with it stopped
 let dvdd_current = -i(vdvdd)
-meas tran dvdd_awake_a avg dvdd_current from=6.15u to=6.4u
+meas tran dvdd_awake_a avg dvdd_current from=6.5u to=6.75u
 meas tran dvdd_asleep_a avg dvdd_current from=12.35u to=12.85u
 meas tran dvdd_stopped_a avg dvdd_current from=13.3u to=13.8u
 let dvdd_awake_ua = dvdd_awake_a*1e6

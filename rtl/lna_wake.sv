@@ -4,9 +4,14 @@ module lna_wake #(
     // bench with this charge time (signoff sim signoff/nerveless_lna.toml wake --corner ss_cold,
     // extracted core) has RFOUT settled 1.65 us after BIAS_EN, before the bypass opens
     parameter int N_CHARGE = 96,
-    // bypass open for 32 cycles (1.0 us) before READY: more than the gate's time constant
-    // Rg (Cc + C_G) of 0.87 us at ss_cold, through which the charge that the opening injects decays
-    parameter int N_SETTLE = 32
+    // bypass open for 44 cycles (1.375 us) before READY. GOUT settles last: REFG charges without
+    // a bypass, and at ff transistors with wcs passives, where A0 is high and REFG slow, GOUT was
+    // within 5 mV only 4.00 us after EN, 0.91 us after the bypass opened (wakeup bench on
+    // nerveless_rx at that crossing, make crossings, with 32 cycles: READY 0.09 us after it).
+    // 44 cycles put READY at 4.47 us, 0.47 us after that and 0.53 us inside the 5 us of
+    // ready_time; they also exceed the gate's time constant Rg (Cc + C_G) of 0.87 us at ss_cold,
+    // through which the charge that the opening injects decays
+    parameter int N_SETTLE = 44
 ) (
     input  logic CLK,
     input  logic RST_N,

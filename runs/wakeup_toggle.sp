@@ -22,7 +22,7 @@ cdvdd dvdd 0 10p
 
 * EN rises at ten, drops for 0.5 us at 1.5 us into CHARGE, rises at ten2, drops for 0.2 us at
 * 0.4 us into SETTLE and rises for good at ten3; IBIAS follows EN as the radio's bias would
-.param fclk=32e6 ten=2u ten2=4u ten3=7.7u tclk={ten-0.29u} trst={ten-0.27u} nclk=330 tedge=0.2n
+.param fclk=32e6 ten=2u ten2=4u ten3=7.7u tclk={ten-0.29u} trst={ten-0.27u} nclk=342 tedge=0.2n
 vclk clk_drive 0 pulse(0 {dvdd} {tclk} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} {nclk})
 rclk clk_drive clk 300
 vrst rst_drive 0 pwl(0 0 {trst} 0 {trst+tedge} {dvdd})
@@ -73,7 +73,7 @@ meas tran t_drop2 when v(en)=$&half fall=2
 meas tran t_bias_off1 when v(bias_en)=$&half fall=1
 meas tran t_bias_off2 when v(bias_en)=$&half fall=2
 meas tran t_ready when v(ready)=$&half rise=1
-meas tran ready_early max v(ready) from=2u to=11.7u
+meas tran ready_early max v(ready) from=2u to=12.1u
 let ready_us = (t_ready - t_en3)*1e6
 let sleep1_ns = (t_bias_off1 - t_drop1)*1e9
 let sleep2_ns = (t_bias_off2 - t_drop2)*1e9

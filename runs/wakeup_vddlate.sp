@@ -16,7 +16,7 @@ rdamp dvdd_wire dvdd 20
 cdvdd dvdd 0 10p
 
 * clock until past READY, as in the wakeup bench
-.param fclk=32e6 tclk={ten-0.29u} trst={ten-0.27u} nclk=150 tedge=0.2n
+.param fclk=32e6 tclk={ten-0.29u} trst={ten-0.27u} nclk=162 tedge=0.2n
 vclk clk_drive 0 pulse(0 {dvdd} {tclk} {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} {nclk})
 rclk clk_drive clk 300
 vrst rst_drive 0 pwl(0 0 {trst} 0 {trst+tedge} {dvdd})

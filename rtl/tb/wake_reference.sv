@@ -1,6 +1,6 @@
 module wake_reference #(
     parameter int N_CHARGE = 96,
-    parameter int N_SETTLE = 32
+    parameter int N_SETTLE = 44
 ) (
     input  logic CLK,
     input  logic RST_N,

@@ -25,6 +25,8 @@ The logic at transistor level now runs in the wakeup bench alone, with the clock
 
 The three rows of the bench read the same with both settings: READY to the fifth digit, the margin within 3 ns (the looser setting reads GOUT's settling 1 to 3 ns later, so its margin is the smaller), and the gain within 0.003 dB. The printed DVDD currents with the clock running, which no row judges, read 0.5 to 2.7 % higher at 1e-3; the currents with the clock stopped and BIAS_EN's fall agree within 2 % and 0.03 ns. The run time falls to 47 to 62 % of that at 1e-4.
 
+These runs were made with N_SETTLE at 32 cycles (READY 4.09 us after EN) and a first clock burst of 143 cycles. N_SETTLE then went to 44 cycles and the burst to 155 (`doc/notes/ready-against-gout.md`). That adds twelve clock cycles in SETTLE, where the analog part is already awake, and moves READY and the window of the DVDD current in ON, so the comparison was not repeated.
+
 For comparison, an earlier form of the deck (driving nerveless_lna, one clock train of 150 cycles) took 20.0 min at 1e-4 and 10.8 min at 1e-3 at ss_cold on an idle machine, with the same READY and settling and DVDD currents within 0.6 %.
 
 Only this bench carries the looser setting; every other bench runs at the sign-off's 1e-4. Of the cases of `make wakeup-cases`, the four with DVDD at one end of its range and VDD at the other run this bench and so its 1e-3; the EN-toggle case (`runs/wakeup_toggle.sp`, on nerveless_rx) runs at 1e-4, and so do the late-VDD and absent-DVDD cases, which still drive nerveless_lna.
