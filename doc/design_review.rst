@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, rows 14 to 18 the review of the plan for the power-down and wake-up, and rows 19 to 23 the review of the plan for the mixer's transconductor. Rows 15 to 18 are covered by the benches of the wake-up sequencer lna_wake and by the wake-up cases outside CI (``make wakeup-cases``, ``doc/wakeup_cases.rst``). Figures are from the extracted core with the match, coupling and divider (and, for rows 19 to 23, the transconductor) as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the failing case that was shown, its severity, the fix, and the test or run that covers it. Rows 1 to 7 are the review of the plan, row 8 a later case on the drawn core, rows 9 to 13 the review of the plan for the drawn core, the crossings and the model, rows 14 to 18 the review of the plan for the power-down and wake-up, rows 19 to 23 the review of the plan for the mixer's transconductor, rows 24 to 26 the review of the sequencer and the front end as built, and row 30 one finding of the review of the plan for the drawn front end, the chain's model and the simulation cost (its rows 27 to 29 belong to the drawn front end, which is not built yet). Rows 15 to 18 are covered by the benches of the wake-up sequencer lna_wake and by the wake-up cases outside CI (``make wakeup-cases``, ``doc/wakeup_cases.rst``). Figures are from the extracted core with the match, coupling and divider (and, for rows 19 to 23, the transconductor) as schematics, from ``make test`` (``signoff run signoff/nerveless_lna.toml``) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -86,22 +86,22 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - One fixed count cannot put READY within 1 us of the settled output at every corner, and the wake-up is set by the divider's time constant, not by the loop: ss_cold needs the bypass closed for 8.1 time constants (2.45 us) before A0 times the error left on REF is under 5 mV.
      - serious
      - FAST_EN closes a transmission gate across Rg (NMOS 1 um, PMOS 2 um, 27 kohm at ss_cold in the same run), so REF and G charge together, for 3 us (96 cycles at 32 MHz). The gate is small so that the charge it leaves on G when it opens is a few fC. The target is READY at most 5 us after EN and never before the output is within 5 mV.
-     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The junction current at the deepest forward bias reached is at most 0.56 uA (fs_hot), read from a DC sweep after the transient, and the largest current through the CTRL to NW join, which also carries the well's charging current, is 0.64 uA (``doc/notes/wake-junction-figure.md``; with BIAS_EN dropped and raised again at ss_cold, ``make wake-cases`` and ``doc/wake_cases.rst``, the join peaks at 4.3 and 5.2 uA while the junction carries 0.0006 uA). With the routed lna_wake acting (wakeup bench), READY comes 4.09 us after EN at every corner, 1.78 us (sf_cold) to 2.57 us (ff_hot) after RFOUT is within 5 mV for good (rows ``ready_time`` and ``ready_margin``), and the tone after READY has 11.2 dB of gain at ss_cold (row ``wakeup_function``).
+     - Rows ``wake_time`` and ``wake_junction`` (wake bench): the output is within 5 mV of its final value 1.43 us (ff_hot) to 2.22 us (sf_cold) after BIAS_EN rises, before the bypass opens, and the opening moves RFOUT by 1.6 to 2.5 mV. The junction current at the deepest forward bias reached is at most 0.56 uA (fs_hot), read from a DC sweep after the transient, and the largest current through the CTRL to NW join, which also carries the well's charging current, is 0.64 uA (``doc/notes/wake-junction-figure.md``; with BIAS_EN dropped and raised again at ss_cold, ``make wake-cases`` and ``doc/wake_cases.rst``, the join peaks at 4.3 and 5.2 uA while the junction carries 0.0006 uA). With the routed lna_wake acting on the whole front end (wakeup bench, nerveless_rx), READY comes 4.47 us after EN at every corner, 1.09 us (ss_cold) to 1.27 us (fs_hot) after RFOUT and GOUT are both within 5 mV for good (rows ``ready_time`` and ``ready_margin``), and the tone after READY has 12.2 dB of gain to RFOUT at ss_cold (row ``wakeup_function``).
    * - 16
      - Going to sleep needed clock edges: the radio drops EN and stops its crystal within the synchroniser and state edges, the state stays ON and the part draws 366 uA for the whole sleep.
      - serious
      - EN low clears every register of lna_wake asynchronously, and is released through a two-flop synchroniser like RST_N. Waking stays synchronous.
-     - Row ``logic_bench`` (logic bench): EN falling in each state with CLK stopped one cycle later, every output 0 with no further edge, among 6015 checks with no failure. The planted fault ``en_clear_on_clock``, which takes EN through the synchroniser as data, is caught by it. In the sleep bench EN falls in CHARGE and BIAS_EN follows within 1.2 ns at every corner with the clock running.
+     - Row ``logic_bench`` (logic bench): EN falling in each state with CLK stopped one cycle later, every output 0 with no further edge, among 6483 checks with no failure. The planted fault ``en_clear_on_clock``, which takes EN through the synchroniser as data, is caught by it. In the wakeup bench EN falls in ON with the clock running, and BIAS_EN follows 0.66 ns (ff_hot) to 1.21 ns (ss_cold) after it (clean-clone ``.ci/run`` of 2026-12-24); in the EN-toggle case of ``make wakeup-cases`` (tt) it follows 0.85 ns after each drop, in CHARGE and in SETTLE, and READY stays low until 4.45 us after the last rise of EN.
    * - 17
      - READY does not see VDD: at ss_cold, with VDD ramping 3 us after EN, the analog part starts without the bypass (10.0 us) while READY has been 1 since about 2.6 us.
      - minor
      - Interface rule: EN may be asserted only while VDD is within its range, and must be dropped before VDD goes. The README and the datasheet state it.
-     - Case ``wakeup_vddlate`` at ss_cold (``make wakeup-cases``, ``doc/wakeup_cases.rst``): with VDD ramping in 1 us from 3 us after EN, READY rises 4.09 us after EN and RFOUT is within 5 mV for good 13.1 us after EN, so READY comes 9.0 us early, as the finding says. Its row ``vdd_late_ready_margin`` is marked missed there on purpose; the interface rule stands in the README and the datasheet.
+     - Case ``wakeup_vddlate`` at ss_cold (``make wakeup-cases``, ``doc/wakeup_cases.rst``): with VDD ramping in 1 us from 3 us after EN, READY rises 4.46 us after EN and RFOUT is within 5 mV for good 13.1 us after EN, so READY comes 8.6 us early, as the finding says. Its row ``vdd_late_ready_margin`` is marked missed there on purpose; the interface rule stands in the README and the datasheet.
    * - 18
      - ngspice's d_cosim bridges are ideal and have no DVDD, so the unpowered-sequencer case, the supply ramps in either order and DVDD at 1.14 V against VDD at 1.26 V cannot be run with it.
      - minor
      - The logic enters the wake-up bench as the routed gate netlist on the kit's standard-cell SPICE, powered from DVDD through a source impedance. Each receiver in lna_core has a pull-down on its input (0.15 um by 10 um, at most 2.4 uA from a driven line, at ff_hot), so an unpowered sequencer leaves the part asleep.
-     - Rows ``ready_time``, ``ready_margin`` and ``wakeup_function`` (wakeup bench, routed lna_wake on DVDD through 0.5 ohm and 1 nH) at every corner. Cases of ``make wakeup-cases`` (``doc/wakeup_cases.rst``): with DVDD held at 0 V and EN, RST_N and CLK driven, BIAS_EN and FAST_EN stay within 1.1 mV of VSS and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. DVDD at 1.26 V against VDD at 1.14 V at ss_cold, and at 1.14 V against 1.26 V at ff_hot, give READY 4.09 us after EN, 2.35 and 2.57 us after RFOUT has settled, and 11.2 and 17.1 dB of gain after it. At tt, DVDD at 1.14 V against VDD at 1.26 V and the reverse give READY 2.31 and 2.32 us after RFOUT has settled, with 16.2 and 14.5 dB of gain. The wakeup bench was not run at the nine crossing corners of ``doc/crossings.rst``.
+     - Rows ``ready_time``, ``ready_margin`` and ``wakeup_function`` (wakeup bench, routed lna_wake on DVDD through 0.5 ohm and 1 nH) at every corner. Cases of ``make wakeup-cases`` (``doc/wakeup_cases.rst``): with DVDD held at 0 V and EN, RST_N and CLK driven, BIAS_EN and FAST_EN stay within 1.1 mV of VSS and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. DVDD at 1.26 V against VDD at 1.14 V at ss_cold, and at 1.14 V against 1.26 V at ff_hot, give READY 4.47 us after EN, 1.09 and 1.27 us after RFOUT and GOUT have settled, and 12.2 and 16.5 dB of gain after it. At tt, DVDD at 1.14 V against VDD at 1.26 V and the reverse give READY 1.14 us after both outputs have settled, with 16.3 and 14.7 dB of gain. At the nine crossings (``make crossings``, ``doc/crossings.rst``) READY comes 4.47 us after EN, 0.47 us (ff transistors with wcs passives) to 1.25 us after RFOUT and GOUT have settled, with at least 12.0 dB of gain after it.
    * - 19
      - The transconductor missed 2.5 mS at ss_cold, and a loop of its own could not meet transconductance, GOUT mismatch and power together: 12 units gave 2.39 mS from RFOUT, and 13 units needed a 3-unit replica for a GOUT sigma of 85 mV at 496 uW of the 500 uW.
      - serious
@@ -127,3 +127,23 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - serious
      - The gates are biased from REFG, a second lna_divider on VDDG with its header on BIAS_OFF, so nothing of RFOUT reaches REF.
      - Rows ``rx_loop_phase_margin`` (rx_loop bench, the LNA's loop probe with the transconductor on NW): 80.4 degrees (ff_hot) to 92.6 degrees (ss_cold). ``rx_startup`` (rx_startup bench): RFOUT and GOUT within 5 mV 5.6 us (ff_hot) to 12.0 us (ss_cold) after the ramp starts. ``rx_wake_time``: after settling NW moves by under 0.001 mV and OUTR by under 0.0004 mV at every corner, so the loop does not oscillate.
+   * - 24
+     - READY was judged against RFOUT alone. On the schematic core at sf_cold GOUT settled 4.53 us after EN, 0.41 us after READY, because the 45 ns high-pass at GG passes RFOUT's slow tail after the bypass opens, as its slope times the high-pass time constant, times A0.
+     - serious
+     - The wakeup bench drives nerveless_rx, and ``ready_margin`` is READY less the later of RFOUT's and GOUT's settling within 5 mV. With N_SETTLE at 32 the margin was 0.72 us (ss_cold) to 0.90 us (fs_hot) at the five corners, but only 0.09 us at ff transistors with wcs passives, where GOUT settled 4.00 us after EN. N_SETTLE is now 44 cycles, which puts READY 4.47 us after EN (``doc/notes/ready-against-gout.md``).
+     - Rows ``ready_time``, ``ready_margin`` and ``wakeup_function`` (wakeup bench, nerveless_rx) at every corner: READY 4.47 us after EN, 1.09 us (ss_cold) to 1.27 us (fs_hot) after RFOUT and GOUT have settled, and 12.2 dB of gain to RFOUT at ss_cold (clean-clone ``.ci/run`` of 2026-12-24). At the nine crossings (``make crossings``, ``doc/crossings.rst``): READY 4.47 us after EN, a margin of 0.47 us at ff transistors with wcs passives (0.09 us with N_SETTLE at 32) and 0.71 to 1.25 us elsewhere, and at least 12.0 dB of gain. The EN-toggle case (``make wakeup-cases``): READY 4.45 us after the last rise of EN, 1.09 us after RFOUT and GOUT have settled, with 15.5 dB of gain.
+   * - 25
+     - CI took 50 min against the specification's 30: the routed logic at transistor level ran in ten runs (sleep 14 min a corner, wakeup 20), three wakeups waited for the sleep runs, and the header fault ran the sleep bench again at tt.
+     - serious
+     - The logic at transistor level runs in one bench a corner (wakeup, which also takes the sleep entry), with the clock in two bursts. The sleep bench is analog, with BIAS_EN and FAST_EN from sources through 2 kohm, and the header fault is aimed at it. The configurations run side by side, and the wakeup bench alone runs at reltol 1e-3, which gives the same row figures at every corner in about half the time (``make tolerance``, ``doc/notes/wakeup-tolerance.md``).
+     - Clean-clone ``.ci/run`` with an empty HOME on an idle 8-core machine: 18 min 44 s on 2026-12-24. The first 95 s were the venv, then pytest, the layout and the flow side by side. nerveless_lna then took 1029 s, of which 1008 s were the spec phase and 20 s the faults, with lna_core's 15 s beside it. Five faults of five were caught, lna_core ended in SIGNOFF PASS and nerveless_lna in SIGNOFF OPEN with dc_sigma alone open. ``make sim`` in a fresh clone took 15 min 9 s, over the 12 minutes aimed at, because the wakeup bench alone takes 13 min 47 s at tt.
+   * - 26
+     - The chain's linearity record did not come from its decks as they stand: ``doc/rx_linearity.csv`` held the first form of the decks, and its ss_cold two-tone run had failed.
+     - minor
+     - Rerun at tt, ss_cold and ff_hot with the decks as they stand. A failed run stays in the record as failed, with its bench's own cause.
+     - ``make rx-linearity`` (runs of 2026-12-24): input P1dB -12.95 dBm at tt and -15.77 dBm at ff_hot. The compression run at ss_cold failed its settling check at the 0 dBm level, and the three two-tone runs failed their IM3 slope (1.88 to 2.30). A trial showed that the deck's 12.8 ps step leaves an integration error 14 dB over the product at -50 dBm (``doc/notes/rx-linearity-settling.md``). The record keeps all four as failed, so the chain has no IIP3 in it.
+   * - 30
+     - The wakeup bench's sleep entry could alone exceed the 20-minute target: at ss_cold one clock train of 150 cycles took 20.0 min at reltol 1e-4 and 10.8 min at 1e-3, and a train run on through EN's fall and the asleep window would be about 700 edges.
+     - minor
+     - A second burst of 30 cycles around EN's fall, and the first burst ends 0.3 us past READY. Every transistor-level run is set by its edges: 155 and 30 cycles in the wakeup bench, 342 in the toggle case. The configurations run side by side, and the tolerance note was made again on the nerveless_rx deck.
+     - Each wakeup corner's run time in the sign-off log: 868 s (sf_cold) to 933 s (fs_hot) in the clean-clone ``.ci/run`` of 2026-12-24, all five corners at once. ``make tolerance``: 791 to 975 s at reltol 1e-3 and 1498 to 1753 s at 1e-4, with 8 cores busy (N_SETTLE at 32).

@@ -60,7 +60,7 @@ Inside the IP, lna_wake drives the two control inputs of nerveless_lna:
 | lna_receiver | a long pull-down NMOS on the enable line and two inverters on VDD, giving the power-down level and its complement |
 | lna_core | lna_array, the 31 fF NMOS gate shunt on G, lna_erramp, a receiver for BIAS_EN and one for FAST_EN, and the G to REF bypass (a transmission gate), drawn as one cell by `layout/core.py`; ports G REF RFOUT OUTR SENSE CTRL NW IBIAS BIAS_EN FAST_EN BIAS_OFF VDD VSS |
 | lna_divider | two 120 kohm rppd resistors, a PMOS header from VDD with its gate on BIAS_OFF, and a 2 pF decoupling cap_cmim; schematic |
-| lna_wake | the wake-up sequencer, synthesisable SystemVerilog in `rtl/lna_wake.sv`, routed by the kit's stock OpenROAD flow (`make flow`); twelve flip-flops and 57 other cells on DVDD |
+| lna_wake | the wake-up sequencer, synthesisable SystemVerilog in `rtl/lna_wake.sv`, routed by the kit's stock OpenROAD flow (`make flow`); twelve flip-flops and 52 other cells on DVDD |
 | nerveless_lna | top level: OUTR joined to SENSE and CTRL to NW, BIAS_OFF from the core to the divider's header, with the estimated loads of the wires outside the core |
 | lna_unit | the unit finger pair and the end dummy, in a file of their own, which lna_array and gm_array include |
 | gm_coupling | 1.2 pF cap_cmim from RFOUT to the transconductor's gates GG, 34.6 kohm rhigh from REFG to GG; schematic |
@@ -72,7 +72,7 @@ Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for e
 
 ## Results
 
-Every figure below is from the extracted core with the match, coupling and divider as schematics. The core is extracted by Magic (capacitance only) from the GDS that `make layout` builds, and the top level carries estimates of the wires outside it (15 fF route to the mixer, 4 fF gate feed, 4 fF REF feed) and of the well's junction to the substrate (15 fF), which extraction leaves out. Each figure comes from the bench named in its row, run by `signoff run signoff/nerveless_lna.toml` (`make test`) at the five corners of the specification, on the design with its power-down (run of 2026-12-23).
+Every figure below is from the extracted core with the match, coupling and divider as schematics. The core is extracted by Magic (capacitance only) from the GDS that `make layout` builds, and the top level carries estimates of the wires outside it (15 fF route to the mixer, 4 fF gate feed, 4 fF REF feed) and of the well's junction to the substrate (15 fF), which extraction leaves out. Each figure comes from the bench named in its row, run by `signoff run signoff/nerveless_lna.toml` (`make test`) at the five corners of the specification, on the design with its power-down (run of 2026-12-23; the wakeup rows, on nerveless_rx, and the flow's slacks are from the clean-clone `.ci/run` of 2026-12-24).
 
 | Figure | Limit | tt | Worst corner | Worst |
 |---|---|---|---|---|
@@ -91,20 +91,20 @@ Every figure below is from the extracted core with the match, coupling and divid
 | wake-up, BIAS_EN rising to RFOUT within 5 mV (wake) | at most 5 us | 1.69 us | sf_cold | 2.22 us |
 | junction current at the deepest forward bias while waking (wake) | at most 2.5 uA | 0.0021 uA | fs_hot | 0.56 uA |
 | gain of a -40 dBm tone after the wake-up (wake) | at least 8 dB | 15.4 dB | ss_cold | 11.2 dB |
-| READY after EN, routed sequencer acting (wakeup) | at most 5 us | 4.09 us | ss_cold | 4.09 us |
-| READY less RFOUT's settling within 5 mV (wakeup) | at least 0 us | 2.31 us | sf_cold | 1.78 us |
-| gain of a -40 dBm tone after READY (wakeup) | at least 8 dB | 15.4 dB | ss_cold | 11.2 dB |
+| READY after EN, routed sequencer acting (wakeup, nerveless_rx) | at most 5 us | 4.47 us | ss_cold | 4.47 us |
+| READY less the later of RFOUT's and GOUT's settling within 5 mV (wakeup, nerveless_rx) | at least 0 us | 1.14 us | ss_cold | 1.09 us |
+| gain to RFOUT of a -40 dBm tone after READY (wakeup, nerveless_rx) | at least 8 dB | 15.5 dB | ss_cold | 12.2 dB |
 | failures of the sequencer's self-checking bench (logic) | 0 | 0 | once, in Icarus | |
 | outputs unknown after reset (logic) | 0 | 0 | once, in Icarus | |
-| worst slack at the slow library corner, 5 % derate (flow) | at least 0 ns | | slow only | 0.301 ns |
-| worst slack at the fast library corner, 5 % derate (flow) | at least 0 ns | | fast only | 0.127 ns |
+| worst slack at the slow library corner, 5 % derate (flow) | at least 0 ns | | slow only | 0.296 ns |
+| worst slack at the fast library corner, 5 % derate (flow) | at least 0 ns | | fast only | 0.125 ns |
 | routing DRC and antenna violations (flow) | 0 | 0 | routed once | |
 
 The sleep, wake and wakeup rows are the project's own, for the power-down and the sequencer below, and the logic and flow rows are the specification's rows for the sequencer. Of the stretch figures at tt, the S11 of -14.9 dB (at most -10 dB) is met and the noise figure of 5.09 dB (at most 5 dB) is missed. The stretch rows gate nothing. The output DC sigma is out of reach in this sizing (`doc/notes/dc-sigma.md` and its three attempt records): over 300 samples (`make mismatch`) it reads 68.2 mV, and the three attempts are recorded in `doc/notes/dc-sigma-attempt-1.md` to `-3.md`. Over the same 300 seeds (`make mismatch`, `doc/mismatch.csv`) the gain has a sigma of 0.074 dB at tt (mean 15.44 dB, 15.21 to 15.64 dB) and 0.12 dB at ss_cold (mean 11.25 dB, 10.95 to 11.59 dB), and the noise figure a sigma of 0.019 dB at tt and 0.039 dB at ss_cold, so the mismatch moves the DC level and hardly the RF figures. The loaded Q of the match is 3.78 at tt and 3.87 at ss_cold (rf bench, match_q). The gate side seen at the core's G port is 90.5 fF at tt (core_c_gate_ff of the model bench), main stage with its Miller part and the gate shunt. The core alone holds its output within 0.8 mV of VDD/2 at every corner of its own configuration (row core_dc_error of `signoff/lna_core.toml`). The model agrees with the transistors within 0.05 dB of gain at every corner (row model_gain, below).
 
 The power-down devices moved the match. Against the design before them, the worst in-band S11 went from -8.97 to -8.42 dB at ss_cold and from -8.92 to -9.55 dB at ff_hot, and from -16.6 to -14.9 dB at tt, so the tuning now sits about 1 dB off the centre between ss_cold and ff_hot. At the crossings that move the cap corner against the transistors, which are the closest cases, it stays centred (-7.7 dB at ss_bcs and at ff_wcs, `doc/crossings.rst`), and every S11 row is met, so the match was not retuned.
 
-At the crossings of the corners (`make crossings`, `doc/crossings.rst`, nine corners), all 90 figures of the rf, noise, dcout, loop, startup, sleep and wake benches hold on the extracted core. The closest are a noise figure of 6.74 dB at ss, 1.14 V and 85 C, an S11 of -7.7 dB at ss transistors with bcs passives and at ff with wcs, a DC error of 4.9 mV and a wake-up of 2.54 us at sf, 1.14 V and 85 C, and a sleep current of 341 nA at ff, 1.14 V and 85 C. The sleep runs were repeated with the same command after the typical-corner sleep row got a label of its own, because two rows of one label had hidden each other's verdict in the record. These crossing runs were made before the sleep bench gained the sequencer, and were not repeated with it. The wakeup bench was not run at these nine corners; its supply cases are in `doc/wakeup_cases.rst`.
+At the crossings of the corners (`make crossings`, `doc/crossings.rst`, nine corners, runs of 2026-12-24), all 117 figures of the wakeup, rf, noise, dcout, loop, startup, sleep and wake benches hold on the extracted core. The wakeup bench drives nerveless_rx with the routed sequencer at transistor level, and the sleep bench is the analog one. The closest are a noise figure of 6.74 dB at ss, 1.14 V and 85 C, and an S11 of -7.7 dB at ss transistors with bcs passives and at ff with wcs. Also close are a DC error of 4.9 mV and a wake-up of 2.54 us at sf, 1.14 V and 85 C, a sleep current of 341 nA at ff, 1.14 V and 85 C, and a READY margin of 0.47 us at ff with wcs, where GOUT settles 4.00 us after EN. With the first count of 32 cycles in SETTLE that margin was 0.09 us, which set the count at 44 (`doc/notes/ready-against-gout.md`).
 
 The power bench reads 365 uA from the supply at tt: 359 uA into the core, 5.1 uA into the divider, 1 uA of IBIAS, and 0.07 nA of n-well junction current through the CTRL to NW join (extracted core). The BIAS_EN pull-down draws 2.3 uA from the sequencer's supply, which is not part of the VDD figure. Inside the core, `make split` (a `--schematic` run of the schematic core) gives 197 uA of main stage, 148 uA of replica and 13.8 uA of error amplifier. The unit finger pair shows a channel noise factor of 0.84 (NMOS) and 1.55 (PMOS, well 0.4 V forward-biased) at 1 GHz, from the gamma bench at tt on lone kit devices. The kit's poly resistors make noise in `.noise`: a lone 2 kohm rppd reads 4kTR at 1 GHz, and a lone rhigh of about 300 kohm reads about 4kTR at 1 kHz and less at 1 GHz, where its own body capacitance shunts it (checked by hand runs, not by a bench).
 
@@ -169,7 +169,7 @@ The IP sleeps on BIAS_EN and wakes in a defined sequence that the clocked sequen
 | charging | 1 | 1 | bias and divider on; the bypass across Rg lets REF and G charge together from the divider, and the loop pulls NW down from VDD |
 | on | 1 | 0 | the bypass is open and the charge it leaves on G decays through Rg |
 
-The wake bench is the analog part's own: it drives BIAS_EN and FAST_EN together at time zero through 2 kohm from sources at the logic supply, switches IBIAS on with them, opens the bypass 3 us later (96 cycles of a 32 MHz clock, the divider's 8.1 time constants at ss_cold with margin), and sends a burst of a -40 dBm tone at 2.44 GHz at 6 us. The sleep bench runs the routed sequencer: EN wakes the part and falls halfway through CHARGE, and the VDD current is read 20 us later from the transient, with IBIAS switched off and again with it left on. Figures from `signoff run signoff/nerveless_lna.toml` on the extracted core:
+The wake bench is the analog part's own: it drives BIAS_EN and FAST_EN together at time zero through 2 kohm from sources at the logic supply, switches IBIAS on with them, opens the bypass 3 us later (96 cycles of a 32 MHz clock, the divider's 8.1 time constants at ss_cold with margin), and sends a burst of a -40 dBm tone at 2.44 GHz at 6 us. The sleep bench is analog too: BIAS_EN and FAST_EN rise together through 2 kohm and fall together 1.5 us later with the bypass still closed, as when the radio drops EN in CHARGE, IBIAS follows them, and the VDD current is read from the transient 20 us after the fall, with IBIAS off and again with it switched back on. BIAS_EN's fall after EN and the DVDD current asleep belong to the routed sequencer and are read by the wakeup bench below. Figures from `signoff run signoff/nerveless_lna.toml` on the extracted core:
 
 | Corner | VDD current asleep, IBIAS off | IBIAS left on | Wake-up to within 5 mV | Junction current, deepest forward bias | Largest CTRL to NW current | Gain after wake-up |
 |---|---|---|---|---|---|---|
@@ -189,40 +189,40 @@ lna_wake (`rtl/lna_wake.sv`) is synthesisable SystemVerilog with a 32 MHz clock.
 |---|---|---|---|---|
 | SLEEP | 0 | 0 | 0 | EN and RST_N are high after the two-flop synchroniser |
 | CHARGE | 1 | 1 | 0 | N_CHARGE = 96 cycles (3.0 us) have passed |
-| SETTLE | 1 | 0 | 0 | N_SETTLE = 32 cycles (1.0 us) have passed |
+| SETTLE | 1 | 0 | 0 | N_SETTLE = 44 cycles (1.375 us) have passed |
 | ON | 1 | 0 | 1 | EN or RST_N falls |
 
-EN low or RST_N low clears every register through its asynchronous reset, so the IP goes to sleep at once, with no clock edge, and the radio may stop its crystal right after it drops EN. The release passes through a two-flop synchroniser, so the wake-up is synchronous: BIAS_EN rises on the third rising clock edge after EN, and READY 130 to 131 cycles after EN (4.06 to 4.09 us). A new EN restarts the count from CHARGE. N_CHARGE covers the divider's 8.1 time constants at ss_cold (2.45 us) with margin, and N_SETTLE more than the gate's time constant Rg (Cc + C_G) of 0.87 us at ss_cold. The reasons stand beside the parameters in the RTL, with the wake bench run at ss_cold that they come from.
+EN low or RST_N low clears every register through its asynchronous reset, so the IP goes to sleep at once, with no clock edge, and the radio may stop its crystal right after it drops EN. The release passes through a two-flop synchroniser, so the wake-up is synchronous: BIAS_EN rises on the third rising clock edge after EN, and READY 142 to 143 cycles after EN (4.44 to 4.47 us). A new EN restarts the count from CHARGE. N_CHARGE covers the divider's 8.1 time constants at ss_cold (2.45 us) with margin. N_SETTLE covers GOUT's settling after the bypass opens: at ff transistors with wcs passives GOUT was within 5 mV only 4.00 us after EN, 0.91 us after the opening (wakeup bench at that crossing, `make crossings`), so with the first 32 cycles READY came only 0.09 us after it; 44 cycles put READY 0.47 us after it and 0.53 us inside the 5 us of ready_time, and also exceed the gate's time constant Rg (Cc + C_G) of 0.87 us at ss_cold. The reasons stand beside the parameters in the RTL, with the runs that they come from.
 
 The logic is checked three ways, each a bench of `signoff/nerveless_lna.toml`:
 
 | Check | Bench | Result |
 |---|---|---|
-| self-checking Icarus bench against a reference model of the sequence and a model of the analog part's settling (its times per corner from the wake bench): normal wake-up at six settling times, EN and RST_N falling in each state, EN falling with the clock stopped one cycle later, EN pulses and drops shorter than a clock period, edges at five clock phases | logic (`rtl/tb/`) | 6015 checks, 0 failures |
+| self-checking Icarus bench against a reference model of the sequence and a model of the analog part's settling (its times per corner from the wake bench): normal wake-up at six settling times, EN and RST_N falling in each state, EN falling with the clock stopped one cycle later, EN pulses and drops shorter than a clock period, edges at five clock phases | logic (`rtl/tb/`) | 6483 checks, 0 failures |
 | reset test: every register started unknown, RST_N applied, then released with EN low and with EN high | logic | 0 unknown outputs (6 unknown before reset) |
-| the kit's stock OpenROAD flow, `make flow` (`flow/`), read one library corner at a time with a 5 % derate early and late on the flow's OpenRCX parasitics: setup, hold, recovery and removal on every flip-flop | flow | slack 0.301 ns at slow (1.08 V, 125 C) and 0.127 ns at fast (1.32 V, -40 C), both on the hold check from the first synchroniser flop to the second; 0 routing DRC and 0 antenna violations |
+| the kit's stock OpenROAD flow, `make flow` (`flow/`), read one library corner at a time with a 5 % derate early and late on the flow's OpenRCX parasitics: setup, hold, recovery and removal on every flip-flop | flow | slack 0.296 ns at slow (1.08 V, 125 C) and 0.125 ns at fast (1.32 V, -40 C), both on the hold check from the first synchroniser flop to the second; 0 routing DRC and 0 antenna violations |
 
 The planted fault `en_clear_on_clock` (`tests/faults/`) lets EN through the synchroniser as data, so that only RST_N clears the registers. The logic bench catches it: the sequencer stays awake when the clock stops right after EN drops.
 
-The routed block is 100 um by 100 um (10,000 um2), with a 3,375 um2 core holding 69 cells of 1,121 um2, twelve of them flip-flops, and 635 fill cells. The stock power grid sets that size (`doc/notes/lna-wake-flow.md`).
+The routed block is 100 um by 100 um (10,000 um2), with a 3,375 um2 core holding 64 cells of 1,101 um2, twelve of them flip-flops, and 639 fill cells. The stock power grid sets that size (`doc/notes/lna-wake-flow.md`).
 
 ![lna_wake](doc/lna_wake.png)
 
-The whole wake-up runs in ngspice with the logic acting as the routed gate netlist (`6_final.v`) on the kit's standard-cell SPICE, mapped by pin name by `lna/gates.py` (`make gates`), 704 transistors with an estimated load of 0.1 fF/um on each routed net, beside the extracted core. DVDD comes from its source through 0.5 ohm and 1 nH, damped by 20 ohm, with 10 pF beside the pin. CLK is driven through 300 ohm and EN and RST_N through 2 kohm, with 0.2 ns edges. RST_N is released first, EN rises at time zero, and the tone follows 6 us after EN. The clock stops 0.4 us after READY, because each cycle of the transistor-level logic costs seconds of simulation and the registers only hold in ON. The transient step is held to 1 ns, because with longer steps ngspice stopped on a clock edge at ss_cold and ff_hot (`doc/notes/gate-level-timestep.md`). Figures from the wakeup bench on the extracted core:
+The whole wake-up runs in ngspice with the logic acting as the routed gate netlist (`6_final.v`) on the kit's standard-cell SPICE, mapped by pin name by `lna/gates.py` (`make gates`), 688 transistors with an estimated load of 0.1 fF/um on each routed net. The wakeup bench drives the whole front end, nerveless_rx with the extracted core, so READY is judged against both outputs, RFOUT and GOUT. VDD and VDDG come from one source, each through 0.5 ohm and 1 nH with 10 pF beside the pin, and DVDD from its own through 0.5 ohm and 1 nH, damped by 20 ohm, with 10 pF beside the pin. CLK is driven through 300 ohm and EN and RST_N through 2 kohm, with 0.2 ns edges, and IBIAS follows EN. RST_N is released first, EN rises 2 us into the run, a tone follows 6 us after EN, and EN falls again at 12.1 us, so the same run takes the part back to sleep. Each cycle of the transistor-level logic costs seconds of simulation and the registers only hold in ON and in SLEEP, so the clock runs in two bursts: 155 cycles from two cycles before EN to 0.3 us past READY, and 30 cycles from four cycles before EN falls. The DVDD current is read in ON, asleep with the clock running, and asleep with it stopped. The transient step is held to 1 ns, because with longer steps ngspice stopped on a clock edge at ss_cold and ff_hot (`doc/notes/gate-level-timestep.md`). This bench alone runs at reltol 1e-3 in place of the sign-off's 1e-4: at every corner it gives READY to the fifth digit, the margin within 3 ns and the gain within 0.003 dB of a run at 1e-4, in about half the time (`make tolerance`, `doc/notes/wakeup-tolerance.md`). Figures from the wakeup bench on the extracted core with the transconductor, couplings, match and divider as schematics, from the clean-clone `.ci/run` of 2026-12-24 (`signoff run signoff/nerveless_lna.toml`):
 
-| Corner | READY after EN | RFOUT within 5 mV for good | READY margin | Gain after READY | DVDD current asleep, clock running | DVDD current in ON |
-|---|---|---|---|---|---|---|
-| tt | 4.09 us | 1.77 us | 2.31 us | 15.4 dB | 10.1 uA | 11.8 uA |
-| ss_cold | 4.09 us | 1.74 us | 2.35 us | 11.2 dB | 9.4 uA | 10.7 uA |
-| ff_hot | 4.09 us | 1.52 us | 2.57 us | 17.1 dB | 11.7 uA | 13.4 uA |
-| sf_cold | 4.09 us | 2.31 us | 1.78 us | 13.5 dB | 9.6 uA | 11.1 uA |
-| fs_hot | 4.09 us | 1.75 us | 2.33 us | 16.1 dB | 10.8 uA | 12.4 uA |
+| Corner | READY after EN | RFOUT within 5 mV for good | GOUT within 5 mV for good | READY margin | Gain to RFOUT after READY | DVDD in ON | DVDD asleep, clock running | DVDD asleep, clock stopped | BIAS_EN fall after EN |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.47 us | 1.79 us | 3.33 us | 1.14 us | 15.5 dB | 12.7 uA | 10.4 uA | 11.0 nA | 0.87 ns |
+| ss_cold | 4.47 us | 1.68 us | 3.38 us | 1.09 us | 12.2 dB | 11.4 uA | 9.5 uA | 1.5 nA | 1.21 ns |
+| ff_hot | 4.47 us | 1.54 us | 3.20 us | 1.27 us | 16.5 dB | 14.5 uA | 12.0 uA | 511 nA | 0.66 ns |
+| sf_cold | 4.47 us | 2.30 us | 3.29 us | 1.18 us | 13.7 dB | 11.9 uA | 9.8 uA | 7.9 nA | 0.97 ns |
+| fs_hot | 4.47 us | 1.83 us | 3.20 us | 1.27 us | 16.1 dB | 13.4 uA | 11.2 uA | 84 nA | 0.82 ns |
 
-One fixed count serves every corner, so READY comes 1.8 to 2.6 us after RFOUT has settled. Nearly all of the DVDD current is the clock: in SLEEP the sleep bench reads 9.4 uA (ss_cold) to 11.7 uA (ff_hot) with the clock running, and 10.6 nA at tt, 1.0 nA at ss_cold and 525 nA at ff_hot with it stopped, so the radio should stop CLK while the LNA sleeps where it can. The VDD current in SLEEP is that of the table above at every corner, and BIAS_EN falls 0.7 to 1.2 ns after EN.
+The margin is READY less the later of the two settling times, which is GOUT's at every corner: GOUT settles 0.9 to 1.7 us after RFOUT, because REFG, which carries the coupling cap and the gate side beside its own 2 pF, charges more slowly than REF, and the 45 ns high-pass at GG passes the last of RFOUT's settling after the bypass opens. One fixed count serves every corner, and READY comes 1.09 (ss_cold) to 1.27 us (fs_hot) after both outputs have settled. The SETTLE count is set from the latest of the crossings, where the margin is 0.47 us (below). The gain is that of the LNA into the transconductor, 15.6 dB at tt in the rx_rf bench, above the 15.5 dB into the specification's mixer load. Nearly all of the DVDD current is the clock, so the radio should stop CLK while the LNA sleeps where it can. BIAS_EN falls 0.66 to 1.21 ns after EN, with no clock edge, and the VDD current asleep is that of the sleep bench in the table above. At the sleep entry NW rises to VDD while G still holds its charge, so the weakened PMOS let RFOUT fall to 0.11 V for about 0.2 us before G decays through Rg and RFOUT rises to VDD, and GOUT, which sees RFOUT's steps through the coupling, dips to 0.05 V for about 0.1 us (tt; RFOUT within 10 mV of VDD 0.7 us after EN falls). The switches see that swing through Co while the receiver is being put to sleep.
 
-The cases outside CI (`make wakeup-cases`, `doc/wakeup_cases.rst`) are: EN dropped for 0.5 us in CHARGE and for 0.2 us in SETTLE before it stays high; DVDD absent with VDD up and EN, RST_N and CLK driven, where the receivers' pull-downs must hold the part asleep; VDD ramping 3 us after EN; and DVDD at 1.14 V against VDD at 1.26 V and the reverse. With DVDD absent the part stays asleep: BIAS_EN and FAST_EN stay within 1.1 mV of VSS, and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. With DVDD at one end of its range and VDD at the other (tt both ways, DVDD high at ss_cold and low at ff_hot), READY comes 4.09 us after EN and 2.31 to 2.57 us after RFOUT has settled, with 11.2 to 17.1 dB of gain after it. The case with VDD ramping after EN is given below. The run with EN dropped in CHARGE and in SETTLE (330 clock cycles) had not finished when the record was written, so its rows have no value there, and the EN toggles are covered by the Icarus bench alone. The wakeup bench was not run at the nine crossing corners.
+The cases outside CI (`make wakeup-cases`, `doc/wakeup_cases.rst`, runs of 2026-12-24) are: EN dropped for 0.5 us in CHARGE and for 0.2 us in SETTLE before it stays high; DVDD absent with VDD up and EN, RST_N and CLK driven, where the receivers' pull-downs must hold the part asleep; VDD ramping 3 us after EN; and DVDD at 1.14 V against VDD at 1.26 V and the reverse. The EN-toggle case and the four supply cases drive nerveless_rx, the toggle case at the sign-off's reltol of 1e-4 and the supply cases through the wakeup bench at its 1e-3; the DVDD-absent and late-VDD cases still drive nerveless_lna, at 1e-4. With EN dropped in CHARGE and in SETTLE (tt, 342 clock cycles), BIAS_EN falls 0.85 ns after each drop, and READY stays low (0.15 mV) until it rises 4.45 us after the last rise of EN, 1.09 us after RFOUT and GOUT have settled, with 15.5 dB of gain after it. With DVDD absent the part stays asleep: BIAS_EN and FAST_EN stay within 1.1 mV of VSS, and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. With DVDD at one end of its range and VDD at the other (tt both ways, DVDD high at ss_cold and low at ff_hot), READY comes 4.47 us after EN and 1.09 to 1.27 us after both outputs have settled, with 12.2 to 16.5 dB of gain after it. The case with VDD ramping after EN is given below; its row is a listed miss of the record, a case outside the interface rule. The wakeup bench at the nine crossing corners is in `doc/crossings.rst` (below, under Results).
 
-EN may be asserted only while VDD is within its range, and must be dropped before VDD is removed, because nothing in the IP sees VDD and READY cannot tell that the analog part started without its bypass. With VDD ramping in 1 us from 3 us after EN at ss_cold (`make wakeup-cases`), READY still rises 4.09 us after EN, while RFOUT is within 5 mV for good only 13.1 us after EN (9.1 us after the ramp ends), so READY comes 9.0 us early.
+EN may be asserted only while VDD is within its range, and must be dropped before VDD is removed, because nothing in the IP sees VDD and READY cannot tell that the analog part started without its bypass. With VDD ramping in 1 us from 3 us after EN at ss_cold (`make wakeup-cases`), READY still rises 4.46 us after EN, while RFOUT is within 5 mV for good only 13.1 us after EN (9.1 us after the ramp ends), so READY comes 8.6 us early.
 
 An antenna pin shared with the transmitter sees the transmitter while the LNA sleeps. The L-section match steps the port voltage up about six times at G, so the largest available input power at RFIN for which no lv device sees more than 1.5 V across any two terminals (the maximum drain-source voltage in the header of the kit's lv MOS corner models) is lower asleep, where G sits at VSS and the PMOS gates see VDD plus the swing (`make rating`, `doc/rating.csv`, extracted core, G to VDD limits at every corner):
 
@@ -278,7 +278,7 @@ The least real part of the input impedance falls steadily with frequency and is 
 
 The coupling cap is 1.2 pF and not the 2 pF first planned: with 2 pF the chain's noise figure was 7.07 dB at ss_cold, and no unit count met both the noise figure and the transconductance there, because each unit loads the capacitive RFOUT (`doc/notes/rx-noise-figure.md`). The unit count comes from `lna/budget.py` (`make budget`, transconductor at each corner from the array bench's unit figures): 14 units give 2.63 mS at ss_cold, 5 % over the limit, and a fifteenth would put the transconductor at 450 uW at tt. The same budget puts GOUT's DC sigma at 65.6 mV at tt: 53.9 mV from the LNA's replica (common with RFOUT), 35.3 mV from the transconductor's own units, 12.0 mV from the two dividers' ratios and 1.9 mV from the error amplifier. The planted fault `gm_bulk_on_vddg` puts the transconductor's bulks on VDDG, and row gout_dc_error catches it.
 
-Records outside CI, on the extracted core with the transconductor as a schematic. With the loop open and NW held at its tt idle of 0.392 V below VDD (`make rx-loopoff`, `doc/rx_loopoff.csv`), GOUT sits 266 mV above VDD/2 at ss_cold, 58 mV at ff_hot, 447 mV at sf_cold and 401 mV below it at fs_hot, and the loop brings each within 2.2 mV, beside RFOUT, which moves the same way. Over 100 fixed-seed samples of the rx_dc bench (`make rx-mismatch`, `doc/rx_mismatch.csv`), GOUT has a sigma of 63.2 mV at tt, 67.0 mV at sf_cold and 54.6 mV at fs_hot against the 100 mV of gout_sigma, GOUT less RFOUT 61.5, 66.2 and 52.8 mV, and NW spreads 50 to 141 mV below VDD at sf_cold and 551 to 601 mV at fs_hot, inside the well range. At the nine crossings of `runs/crossings.toml` (`make rx-crossings`, `doc/rx_crossings.rst`), 51 of the 54 figures of the rx_rf, rx_noise and rx_dc benches hold. The chain's noise figure misses its 7 dB at three of them: 8.13 dB at ss, 1.14 V and 85 C, where the LNA alone already reads 6.74 dB, 7.38 dB at sf, 1.14 V and 85 C, and 7.08 dB at ss transistors with bcs passives. These are listed misses of the record. The chain's input 1 dB compression point and IIP3 are read from the load current at tt, ss_cold and ff_hot by `make rx-linearity`. The record in `doc/rx_linearity.csv` comes from the first form of its decks (tone levels from -40 dBm), runs of 2026-12-24: an input P1dB of -19.2 dBm at tt, -22.9 dBm at ss_cold and -15.9 dBm at ff_hot, and an IIP3 of -3.3 dBm at tt and -6.2 dBm at ff_hot, while the two-tone run at ss_cold failed and is kept as a failed row. The decks were then changed (levels from -36 dBm, a finer fixed step), and the record was not renewed with them, because one compression run of the changed deck at tt took over 90 minutes and had not finished when this record was last written. The record is therefore not a figure of the decks as they stand.
+Records outside CI, on the extracted core with the transconductor as a schematic. With the loop open and NW held at its tt idle of 0.392 V below VDD (`make rx-loopoff`, `doc/rx_loopoff.csv`), GOUT sits 266 mV above VDD/2 at ss_cold, 58 mV at ff_hot, 447 mV at sf_cold and 401 mV below it at fs_hot, and the loop brings each within 2.2 mV, beside RFOUT, which moves the same way. Over 100 fixed-seed samples of the rx_dc bench (`make rx-mismatch`, `doc/rx_mismatch.csv`), GOUT has a sigma of 63.2 mV at tt, 67.0 mV at sf_cold and 54.6 mV at fs_hot against the 100 mV of gout_sigma, GOUT less RFOUT 61.5, 66.2 and 52.8 mV, and NW spreads 50 to 141 mV below VDD at sf_cold and 551 to 601 mV at fs_hot, inside the well range. At the nine crossings of `runs/crossings.toml` (`make rx-crossings`, `doc/rx_crossings.rst`), 51 of the 54 figures of the rx_rf, rx_noise and rx_dc benches hold. The chain's noise figure misses its 7 dB at three of them: 8.13 dB at ss, 1.14 V and 85 C, where the LNA alone already reads 6.74 dB, 7.38 dB at sf, 1.14 V and 85 C, and 7.08 dB at ss transistors with bcs passives. These are listed misses of the record. The chain's input 1 dB compression point and IIP3 are read from the load current at tt, ss_cold and ff_hot by `make rx-linearity` (`doc/rx_linearity.csv`, runs of 2026-12-24 with the decks as they stand): the input P1dB is -12.95 dBm at tt and -15.77 dBm at ff_hot. Four runs failed and stay in the record as failed, with their causes in `doc/notes/rx-linearity-settling.md`. The compression run at ss_cold failed its settling check at the 0 dBm level, 3.9 dB above where its settled levels put the compression. The two-tone runs failed their IM3 slope at every corner (1.88 to 2.30 against 3), because at the deck's 12.8 ps step the integration error stands about 14 dB over the real product at -50 dBm. A one-level trial with the step halved put the product there in place and read an IIP3 of about -4.5 dBm at tt, a trial figure outside the record. So the chain has no IIP3 in the record.
 
 ### Layout and area
 
@@ -298,10 +298,10 @@ The core is drawn from the kit's PCells by `layout/core.py`, which places the ar
 ## Use
 
 ```
-make sim         # make layout and make gates, then the whole LNA with its sequencer and the front end at the typical corner, every bench, printing its figures
+make sim         # make layout and make gates, then every bench of the LNA, its sequencer and the front end at the typical corner in one signoff sim call, SIM_JOBS (default: the core count) at a time, printing its figures
 make layout      # build/gds/lna_core.gds from layout/core.py
 make test        # pytest, make layout, make gates (with make flow), then signoff run on every configuration in signoff/, then signoff/pending
-make crossings   # the benches at the corner crossings, written to doc/crossings.rst
+make crossings   # the wakeup bench with the routed sequencer, then the rf, noise, dcout, loop, startup, sleep and wake benches, at the nine corner crossings, to doc/crossings.rst
 make mismatch    # dcout at tt, rf and noise at tt and ss_cold, 300 fixed-seed samples each, dcout at sf_cold and fs_hot, 100 each, beside a wellrange run; make mismatch-record then writes doc/mismatch.csv
 make split       # supply current of each branch inside the core, on the schematic core
 make sweep       # the model bench over supply and temperature at each process corner, to doc/sweep.csv
@@ -324,15 +324,16 @@ make rx-loopoff  # GOUT and RFOUT with NW held at its tt idle, at the five corne
 make rx-crossings  # rx_dc, rx_rf and rx_noise at the nine crossings, to doc/rx_crossings.rst
 make rx-mismatch  # rx_dc at tt, sf_cold and fs_hot, 100 fixed-seed samples each, to doc/rx_mismatch.csv
 make rx-linearity  # the chain's input P1dB and IIP3 at tt, ss_cold and ff_hot from the load current, to doc/rx_linearity.csv
+make tolerance   # the wakeup bench at its reltol of 1e-3 and at the sign-off's 1e-4, at the five corners, each run timed, into build/tolerance
 ```
 
 These targets, apart from test, run outside CI. Each record in doc/ names its generator, its command and its date in its first lines, and keeps failed or missed points as rows.
 
-`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma. `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`), then the transconductor's transconductance, noise share, GOUT sigma, power and unit count at each corner. `make plots` redraws the curves (after `make curves`), the wake-up timing diagram from the wakeup run of `make test`, and the layout picture. `make layout` needs a Python with the klayout module: the venv's (from `requirements.txt`), or another one given as `LAYOUT_PYTHON`.
+`make sim` exits non-zero while any row is missed at tt, which today is dc_sigma and the stretch row noise_figure_stretch (5.09 dB against 5 dB). On the 8-core machine with no other simulation running, `make sim` in a fresh clone after `make venv` took 15 min 9 s on 2026-12-24. That is over the 12 minutes aimed at. The layout, the flow and the gate netlist took 1 min 21 s, the other benches ran beside the wakeup bench at its start, and the wakeup bench alone took 13 min 47 s at tt. The wakeup bench's 370 clock edges of transistor-level logic set that time, and twelve of its 185 cycles are the longer SETTLE count (`doc/notes/ready-against-gout.md`). `make budget` runs the array bench at tt and prints the shares of the output DC error (`lna/budget.py`), then the transconductor's transconductance, noise share, GOUT sigma, power and unit count at each corner. `make plots` redraws the curves (after `make curves`), the wake-up timing diagram from the wakeup run of `make test`, and the layout picture. `make layout` needs a Python with the klayout module: the venv's (from `requirements.txt`), or another one given as `LAYOUT_PYTHON`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies five planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt) in the sequencer, EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench), and the transconductor's PMOS bulks on VDDG in place of NW (gout_dc_error). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records. A whole `.ci/run` from a fresh clone took 64 minutes on 8 cores on 2026-12-24 (exit 0, SIGNOFF PASS lna_core, SIGNOFF OPEN nerveless_lna with dc_sigma alone open, five faults of five caught) while a linearity run of the front end ran beside it; the ten runs of the transistor-level logic (wakeup and sleep at five corners, 11 to 20 minutes each) and the sleep_current_tt fault set that time, over the 15 minutes aimed at. The front end's benches add under a minute a corner.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the corners of `signoff/nerveless_lna.limits.toml` and holds each figure to its limit, and it applies five planted faults, each a patch in `tests/faults/` that must fail its row: the lower divider body typed as 406 um (dc_error), the coupling cap typed about 20 fF (gain, a figure of the model), the divider header's gate wired to BIAS_EN in place of BIAS_OFF (sleep_current_tt, on the analog sleep bench), EN taken through the synchroniser as data so that it no longer clears the registers at once (logic_bench), and the transconductor's PMOS bulks on VDDG in place of NW (gout_dc_error). `signoff/lna_core.toml` holds the drawn core's DRC, LVS and extraction, a row on the core alone, and the layout fault. Only the last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, which `make test` prints. Today the one pending row is dc_sigma, out of reach with its three attempt records. A whole `.ci/run` from a fresh clone with an empty HOME took 18 min 44 s on 2026-12-24 on the 8-core machine with no other simulation running. It ended in exit 0, SIGNOFF PASS for lna_core and SIGNOFF OPEN for nerveless_lna with dc_sigma alone open, and five faults of five caught. The venv, then pytest, the layout and the routed flow side by side, took the first 95 s. The two configurations then ran side by side: lna_core took 15 s, and nerveless_lna 1029 s, of which 1008 s were the spec phase and 20 s the faults. The wakeup bench's five corners set the spec phase (868 to 933 s each, all five at once beside the other benches). Every other bench finishes within a few minutes. The header fault now runs the analog sleep bench.
 
 ## Measurement code and packages
 
