@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - CI took 50 min against the specification's 30: the routed logic at transistor level ran in ten runs (sleep 14 min a corner, wakeup 20), three wakeups waited for the sleep runs, and the header fault ran the sleep bench again at tt.
      - serious
      - The logic at transistor level runs in one bench a corner (wakeup, which also takes the sleep entry), with the clock in two bursts. The sleep bench is analog, with BIAS_EN and FAST_EN from sources through 2 kohm, and the header fault is aimed at it. The configurations run side by side, and the wakeup bench alone runs at reltol 1e-3, which gives the same row figures at every corner in about half the time (``make tolerance``, ``doc/notes/wakeup-tolerance.md``).
-     - Clean-clone ``.ci/run`` with an empty HOME on an idle 8-core machine: 18 min 44 s on 2026-12-24. The first 95 s were the venv, then pytest, the layout and the flow side by side. nerveless_lna then took 1029 s, of which 1008 s were the spec phase and 20 s the faults, with lna_core's 15 s beside it. Five faults of five were caught, lna_core ended in SIGNOFF PASS and nerveless_lna in SIGNOFF OPEN with dc_sigma alone open. ``make sim`` in a fresh clone took 15 min 9 s, over the 12 minutes aimed at, because the wakeup bench alone takes 13 min 47 s at tt.
+     - Clean-clone ``.ci/run`` with an empty HOME on the 8-core machine with no other simulation running: 18 min 44 s on 2026-12-24. The first 95 s were the venv, then pytest, the layout and the flow side by side. nerveless_lna then took 1029 s, of which 1008 s were the spec phase and 20 s the faults, with lna_core's 15 s beside it. Five faults of five were caught, lna_core ended in SIGNOFF PASS and nerveless_lna in SIGNOFF OPEN with dc_sigma alone open. ``make sim`` in a fresh clone took 15 min 9 s, over the 12 minutes aimed at, because the wakeup bench alone takes 13 min 47 s at tt.
    * - 26
      - The chain's linearity record did not come from its decks as they stand: ``doc/rx_linearity.csv`` held the first form of the decks, and its ss_cold two-tone run had failed.
      - minor

@@ -218,7 +218,7 @@ The whole wake-up runs in ngspice with the logic acting as the routed gate netli
 | sf_cold | 4.47 us | 2.30 us | 3.29 us | 1.18 us | 13.7 dB | 11.9 uA | 9.8 uA | 7.9 nA | 0.97 ns |
 | fs_hot | 4.47 us | 1.83 us | 3.20 us | 1.27 us | 16.1 dB | 13.4 uA | 11.2 uA | 84 nA | 0.82 ns |
 
-The margin is READY less the later of the two settling times, which is GOUT's at every corner: GOUT settles 0.9 to 1.7 us after RFOUT, because REFG, which carries the coupling cap and the gate side beside its own 2 pF, charges more slowly than REF, and the 45 ns high-pass at GG passes the last of RFOUT's settling after the bypass opens. One fixed count serves every corner, and READY comes 1.09 (ss_cold) to 1.27 us (fs_hot) after both outputs have settled. The SETTLE count is set from the latest of the crossings, where the margin is 0.47 us (below). The gain is that of the LNA into the transconductor, 15.6 dB at tt in the rx_rf bench, above the 15.5 dB into the specification's mixer load. Nearly all of the DVDD current is the clock, so the radio should stop CLK while the LNA sleeps where it can. BIAS_EN falls 0.66 to 1.21 ns after EN, with no clock edge, and the VDD current asleep is that of the sleep bench in the table above. At the sleep entry NW rises to VDD while G still holds its charge, so the weakened PMOS let RFOUT fall to 0.11 V for about 0.2 us before G decays through Rg and RFOUT rises to VDD, and GOUT, which sees RFOUT's steps through the coupling, dips to 0.05 V for about 0.1 us (tt; RFOUT within 10 mV of VDD 0.7 us after EN falls). The switches see that swing through Co while the receiver is being put to sleep.
+The margin is READY less the later of the two settling times, which is GOUT's at every corner: GOUT settles 0.9 to 1.7 us after RFOUT, because REFG, which carries the coupling cap and the gate side beside its own 2 pF, charges more slowly than REF, and the 45 ns high-pass at GG passes the last of RFOUT's settling after the bypass opens. One fixed count serves every corner, and READY comes 1.09 (ss_cold) to 1.27 us (fs_hot) after both outputs have settled. The SETTLE count is set from the latest of the crossings, where the margin is 0.47 us (below). The gain is that of the LNA into the transconductor, 15.6 dB at tt in the rx_rf bench, above the 15.5 dB into the specification's mixer load. Nearly all of the DVDD current is the clock, so the radio should stop CLK while the LNA sleeps where it can. BIAS_EN falls 0.66 to 1.21 ns after EN, with no clock edge, and the VDD current asleep is that of the sleep bench in the table above. At the sleep entry NW rises to VDD while G still holds its charge, so the weakened PMOS let RFOUT fall to 0.11 V for about 0.2 us before G decays through Rg and RFOUT rises to VDD, and GOUT, which sees RFOUT's steps through the coupling, dips to 0.05 V for about 0.1 us (tt, read from the raw file of `signoff sim signoff/nerveless_lna.toml wakeup --corner tt`, 2026-12-24; RFOUT is within 10 mV of VDD 0.69 us after EN falls). The switches see that swing through Co while the receiver is being put to sleep.
 
 The cases outside CI (`make wakeup-cases`, `doc/wakeup_cases.rst`, runs of 2026-12-24) are: EN dropped for 0.5 us in CHARGE and for 0.2 us in SETTLE before it stays high; DVDD absent with VDD up and EN, RST_N and CLK driven, where the receivers' pull-downs must hold the part asleep; VDD ramping 3 us after EN; and DVDD at 1.14 V against VDD at 1.26 V and the reverse. The EN-toggle case and the four supply cases drive nerveless_rx, the toggle case at the sign-off's reltol of 1e-4 and the supply cases through the wakeup bench at its 1e-3; the DVDD-absent and late-VDD cases still drive nerveless_lna, at 1e-4. With EN dropped in CHARGE and in SETTLE (tt, 342 clock cycles), BIAS_EN falls 0.85 ns after each drop, and READY stays low (0.15 mV) until it rises 4.45 us after the last rise of EN, 1.09 us after RFOUT and GOUT have settled, with 15.5 dB of gain after it. With DVDD absent the part stays asleep: BIAS_EN and FAST_EN stay within 1.1 mV of VSS, and VDD draws 11.5 nA at tt and 368 nA at ff_hot with IBIAS off, as in the sleep bench. With DVDD at one end of its range and VDD at the other (tt both ways, DVDD high at ss_cold and low at ff_hot), READY comes 4.47 us after EN and 1.09 to 1.27 us after both outputs have settled, with 12.2 to 16.5 dB of gain after it. The case with VDD ramping after EN is given below; its row is a listed miss of the record, a case outside the interface rule. The wakeup bench at the nine crossing corners is in `doc/crossings.rst` (below, under Results).
 
