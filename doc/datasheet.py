@@ -1281,13 +1281,13 @@ def front_end(run, config, sources, records):
         "",
         *heading("Pins of nerveless_rx", "-"),
         *table(["Pin", "Direction", "Function"], [list(pin) for pin in RX_PINS], [12, 12, 76]),
-        "NW is set against VDD, so each millivolt between VDD and VDDG moves GOUT by about 14 mV. The benches feed "
-        "both from one source, each through its own 0.5 ohm and 1 nH with 10 pF beside each pin, and load OUT with "
-        "100 ohm of rppd and 50 fF of cap_cmim to VSS in place of the switches and the baseband amplifier. The "
-        "transconductances are the current in that resistor over half the port's EMF and over the voltage at RFOUT. "
-        "The noise figure is read as that current, with the resistor noiseless because its noise belongs to the "
-        "mixer. The rows of the front end (``rx_``, ``gm_`` and ``gout_``) are in the table of electrical "
-        "characteristics.",
+        "NW is set against VDD, so a DC difference between VDD and VDDG moves GOUT, and gout_dc_error is met only with "
+        "VDDG equal to VDD. It fails with VDDG 10 mV above or below VDD. The benches feed both from one source, each "
+        "through its own 0.5 ohm and 1 nH with 10 pF beside each pin, and load OUT with 100 ohm of rppd and 50 fF of "
+        "cap_cmim to VSS in place of the switches and the baseband amplifier. The transconductances are the current in "
+        "that resistor over half the port's EMF and over the voltage at RFOUT. The noise figure is read as that "
+        "current, with the resistor noiseless because its noise belongs to the mixer. The rows of the front end "
+        "(``rx_``, ``gm_`` and ``gout_``) are in the table of electrical characteristics.",
         "",
         *table(["Corner", "LNA gain into the transconductor, from EMF/2 (dB)", "GOUT - RFOUT (mV)",
                 "NW below VDD (mV)", "VDDG power (uW)", "RFOUT settled after BIAS_EN (us)",

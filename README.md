@@ -255,7 +255,7 @@ RFIN --> lna_match --> lna_coupling --> lna_core --RFOUT--> gm_coupling --GG--> 
 | VDDG | supply of the transconductor on a pin of its own, within 10 mV of VDD at DC |
 | VSS, IBIAS, BIAS_EN, FAST_EN | as on nerveless_lna |
 
-NW is set against VDD, so each millivolt between VDD and VDDG moves GOUT by about 14 mV. The front end's benches feed VDD and VDDG from one source, each through its own 0.5 ohm and 1 nH with 10 pF beside each pin, and load OUT with 100 ohm of rppd and 50 fF of cap_cmim to VSS in place of the switches and the baseband amplifier's input. The transconductances are the current in that resistor over half the port's EMF (rx_transconductance) and over the voltage at RFOUT (gm_transconductance). The noise figure is read as that current with the resistor noiseless, because its noise belongs to the mixer. The rows are the project's own and are judged beside the LNA's in `signoff/nerveless_lna.toml`, on the extracted core with the transconductor as a schematic.
+NW is set against VDD, so a DC difference between VDD and VDDG moves GOUT, and gout_dc_error is met only with VDDG equal to VDD. It fails with VDDG 10 mV above or below VDD. The front end's benches feed VDD and VDDG from one source, each through its own 0.5 ohm and 1 nH with 10 pF beside each pin, and load OUT with 100 ohm of rppd and 50 fF of cap_cmim to VSS in place of the switches and the baseband amplifier's input. The transconductances are the current in that resistor over half the port's EMF (rx_transconductance) and over the voltage at RFOUT (gm_transconductance). The noise figure is read as that current with the resistor noiseless, because its noise belongs to the mixer. The rows are the project's own and are judged beside the LNA's in `signoff/nerveless_lna.toml`, on the extracted core with the transconductor as a schematic.
 
 Figures from the front end's benches on the extracted core with the transconductor as a schematic, each run with `signoff sim signoff/nerveless_lna.toml BENCH --corner CORNER` at the five corners:
 
@@ -266,7 +266,7 @@ Figures from the front end's benches on the extracted core with the transconduct
 | noise figure at 2.44 GHz, read as the load current (rx_noise) | at most 7 dB | 5.58 dB | ss_cold | 6.95 dB |
 | worst S11, 2.400 to 2.4835 GHz (rx_rf) | at most -6 dB | -16.0 dB | ss_cold | -8.7 dB |
 | least real part into RFIN, 1 MHz to 40 GHz (rx_rf) | above 0 ohm | 0.64 ohm | ss_cold | 0.56 ohm |
-| abs(V(GOUT) - VDD/2), no mismatch (rx_dc) | at most 15 mV | 0.52 mV | sf_cold | 2.16 mV |
+| \|V(GOUT) - VDD/2\|, without mismatch, VDDG equal to VDD (rx_dc) | at most 15 mV | 0.52 mV | sf_cold | 2.16 mV |
 | GOUT DC sigma, 30 seeds (rx_dc) | at most 100 mV | 59.0 mV | tt only | |
 | bias-loop phase margin with the transconductor on NW (rx_loop) | at least 55 deg | 87 deg | ff_hot | 80 deg |
 | RFOUT and GOUT within 5 mV after a 1 us ramp (rx_startup) | at most 20 us | 8.6 us | ss_cold | 12.0 us |
